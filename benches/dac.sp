@@ -7,26 +7,28 @@ Tintap whole-circuit bench
 .option method=gear reltol=1e-4
 
 * Supplies
-vdd vdd 0 {vdd}
-vlogic vdd_logic 0 {vdd_logic}
+* Power up in 2 us, since the whole circuit has no reliable operating point
+vdd vdd 0 pwl(0 0 2u {vdd})
+vlogic vdd_logic 0 pwl(0 0 2u {vdd_logic})
 
 * References through their source impedance
-vrefp_source vrefp_source 0 1.3
+vrefp_source vrefp_source 0 pwl(0 0 2u 1.3)
 rrefp vrefp_source vrefp 100
 crefp vrefp 0 100p
-vrefn_source vrefn_source 0 0.3
+vrefn_source vrefn_source 0 pwl(0 0 2u 0.3)
 rrefn vrefn_source vrefn 100
 crefn vrefn 0 100p
 
 * Bias current with its source resistance
-iref 0 ibias 1u
+iref 0 ibias pwl(0 0 2u 1u)
 rref 0 ibias 10meg
 
+* Release reset 50 us after the supplies, references and bias are valid
 * Clock and reset with 5 ns edges through 1 kohm
 vclk clk_source 0 pulse(0 {vdd_logic} 0 5n 5n 495n 1u)
 rclk clk_source clk 1k
 cclk clk 0 20f
-vreset reset_source 0 pwl(0 0 10.3u 0 10.305u {vdd_logic})
+vreset reset_source 0 pwl(0 0 52.3u 0 52.305u {vdd_logic})
 rreset reset_source reset_n 1k
 creset reset_n 0 20f
 
@@ -82,7 +84,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(cal_done) v(clk) v(reset_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) i(vdd)
-tran 10n 170u 0 50n
+tran 10n 212u 0 50n uic
 wrdata dac.txt v(vout) v(cal_done) v(clk) v(reset_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) i(vdd)
 .endc
 .end

@@ -5,26 +5,28 @@ Tintap calibration and residual bench
 .option method=gear reltol=1e-4
 
 * Supplies
-vdd vdd 0 {vdd}
-vlogic vdd_logic 0 {vdd_logic}
+* Power up in 2 us, since the whole circuit has no reliable operating point
+vdd vdd 0 pwl(0 0 2u {vdd})
+vlogic vdd_logic 0 pwl(0 0 2u {vdd_logic})
 
 * References through their source impedance
-vrefp_source vrefp_source 0 1.3
+vrefp_source vrefp_source 0 pwl(0 0 2u 1.3)
 rrefp vrefp_source vrefp 100
 crefp vrefp 0 100p
-vrefn_source vrefn_source 0 0.3
+vrefn_source vrefn_source 0 pwl(0 0 2u 0.3)
 rrefn vrefn_source vrefn 100
 crefn vrefn 0 100p
 
 * Bias current with its source resistance
-iref 0 ibias 1u
+iref 0 ibias pwl(0 0 2u 1u)
 rref 0 ibias 10meg
 
+* Release reset 50 us after the supplies, references and bias are valid
 * Clock and reset with 5 ns edges through 1 kohm
 vclk clk_source 0 pulse(0 {vdd_logic} 0 5n 5n 495n 1u)
 rclk clk_source clk 1k
 cclk clk 0 20f
-vreset reset_source 0 pwl(0 0 5.3u 0 5.305u {vdd_logic})
+vreset reset_source 0 pwl(0 0 52.3u 0 52.305u {vdd_logic})
 rreset reset_source reset_n 1k
 creset reset_n 0 20f
 
@@ -75,18 +77,21 @@ rbuffer_bias vdd ib_buf 1meg
 
 .control
 set num_threads=1
-RESIDUAL_SAVE
-tran 10n 100u 0 50n
+* Save the sense path device currents, since the core holds no ammeter
+save v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vrefp) v(vrefn) v(xcore.top) v(ib) v(t31)
++ v(xcore.c1) v(xcore.c15) v(xcore.c16) v(xcore.c30) v(xcore.c31)
++ @n.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] @n.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids] @n.xcore.xsense.xsense1.nr1[ibody]
+tran 10n 147u 0 50n uic
 
 * Check that calibration ended before the taps are read
-meas tran done_time when v(cal_done)={vdd_logic/2} rise=1
-if done_time > 82u
+let threshold = vecmax(v(cal_done)) / 2
+meas tran done_time when v(cal_done)=$&threshold rise=1
+if done_time > 129u
   echo "residual: calibration ended late, at $&done_time"
   meas tran late_calibration when v(no_such_node)=1
 end
 
 * Read the trim code
-let threshold = {vdd_logic/2}
 let trim_code = 0
 let weight = 1
 foreach bit trim0 trim1 trim2 trim3 trim4
@@ -99,13 +104,14 @@ end
 echo "trim_code = $&trim_code"
 
 * Average the residual at taps 0, 16 and 31
-let residual = RESIDUAL_SUM
+* Take the residual from IB into CT, where ibody counts the other way
+let residual = @n.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] + @n.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids] - @n.xcore.xsense.xsense1.nr1[ibody]
 let lsb = (v(vrefp) - v(vrefn)) / 1024
-let span = v(top) - v(ib)
+let span = v(xcore.top) - v(ib)
 let fine31 = v(t31) - v(ib)
-meas tran residual_tap0 avg residual from=88u to=89u
-meas tran residual_tap16 avg residual from=94u to=95u
-meas tran residual_tap31 avg residual from=99u to=100u
+meas tran residual_tap0 avg residual from=135u to=136u
+meas tran residual_tap16 avg residual from=141u to=142u
+meas tran residual_tap31 avg residual from=146u to=147u
 let current_tap0 = residual_tap0 * 1e9
 let current_tap16 = residual_tap16 * 1e9
 let current_tap31 = residual_tap31 * 1e9
@@ -117,21 +123,21 @@ echo "residual: tap 31"
 echo "current_na = $&current_tap31"
 
 * Compare the span with one coarse step
-meas tran lsb_mid avg lsb from=94u to=95u
-meas tran span_mid avg span from=94u to=95u
+meas tran lsb_mid avg lsb from=141u to=142u
+meas tran span_mid avg span from=141u to=142u
 let span_error = (span_mid / (32 * lsb_mid) - 1) * 100
 echo "span_error_pct = $&span_error"
 
 * Form each boundary step from coarse units and the span
-meas tran fine_bottom avg fine31 from=88u to=89u
-meas tran fine_middle avg fine31 from=94u to=95u
-meas tran fine_top avg fine31 from=99u to=100u
-meas tran unit_bottom avg v(xcore.c1) from=88u to=89u
-meas tran base_bottom avg v(vrefn) from=88u to=89u
-meas tran unit_middle avg v(xcore.c16) from=94u to=95u
-meas tran base_middle avg v(xcore.c15) from=94u to=95u
-meas tran unit_top avg v(xcore.c31) from=99u to=100u
-meas tran base_top avg v(xcore.c30) from=99u to=100u
+meas tran fine_bottom avg fine31 from=135u to=136u
+meas tran fine_middle avg fine31 from=141u to=142u
+meas tran fine_top avg fine31 from=146u to=147u
+meas tran unit_bottom avg v(xcore.c1) from=135u to=136u
+meas tran base_bottom avg v(vrefn) from=135u to=136u
+meas tran unit_middle avg v(xcore.c16) from=141u to=142u
+meas tran base_middle avg v(xcore.c15) from=141u to=142u
+meas tran unit_top avg v(xcore.c31) from=146u to=147u
+meas tran base_top avg v(xcore.c30) from=146u to=147u
 let dnl_bottom = (unit_bottom - base_bottom - fine_bottom) / lsb_mid - 1
 let dnl_middle = (unit_middle - base_middle - fine_middle) / lsb_mid - 1
 let dnl_top = (unit_top - base_top - fine_top) / lsb_mid - 1
@@ -141,5 +147,6 @@ echo "residual: boundary 511 to 512"
 echo "boundary_dnl_lsb = $&dnl_middle"
 echo "residual: boundary 991 to 992"
 echo "boundary_dnl_lsb = $&dnl_top"
+rusage cputime
 .endc
 .end

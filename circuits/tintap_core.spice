@@ -5,7 +5,7 @@
 + coarse_select0 coarse_select1 coarse_select2 coarse_select3 coarse_select4 coarse_select5 coarse_select6 coarse_select7 coarse_select8 coarse_select9 coarse_select10 coarse_select11 coarse_select12 coarse_select13 coarse_select14 coarse_select15 coarse_select16 coarse_select17 coarse_select18 coarse_select19 coarse_select20 coarse_select21 coarse_select22 coarse_select23 coarse_select24 coarse_select25 coarse_select26 coarse_select27 coarse_select28 coarse_select29 coarse_select30 coarse_select31
 
 * Bias and switch rail
-xbias vdd vss ibias ib_vi ib_buf ib_rail ib_cmp ib_nm bias
+xbias vdd vss ibias ib_vi ib_buf ib_rail ib_cmp ib_nm mirror_cascode bias
 xrail vdd vss vrefp ib_rail vsw switch_rail
 
 * Shift the control bits to VSW
@@ -28,7 +28,7 @@ xcoarse vss vdd_logic vsw ct vrefn c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c1
 * V-to-I converter and mirrors
 xconverter vdd vss vrefp x follower ib_vi vi_amp
 xreplica x vrefn vss replica
-xsource vdd follower top sink_in pmirror
+xsource vdd follower top sink_in mirror_cascode vss pmirror
 xsink vss sink_in ib trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 centre_on ib_nm nmirror
 
 * Interpolator

@@ -1,0 +1,82 @@
+# Tintap
+
+Tintap is a 10-bit dual resistor-string DAC in IHP SG13G2 for the bias and stimulus-amplitude rails of a wearable biopotential chip. A 32-tap coarse string of 2 kohm rppd units sets the five MSBs. A 32-unit interpolating string spans one coarse step and sets the five LSBs. Matched current sources bias the interpolator: a cascoded PMOS mirror sources 0.5 uA into its top and a trimmed, cascoded NMOS mirror sinks it at its bottom, so the selected coarse tap carries only their difference. A V-to-I converter forces VREFP − VREFN across a 2 Mohm replica of the interpolator units, so the interpolator span tracks one coarse step over process and temperature. At start-up a calibration senses the residual current across a 1 Mohm resistor with an auto-zeroed latched comparator, and a 5-bit successive-approximation search in the control logic trims the sink. A two-stage Miller buffer drives VOUT.
+
+The analog core uses sg13_hv devices on VDD (2.7 to 3.6 V), and the control logic uses sg13g2_stdcell on VDD_LOGIC (1.2 V). Every device whose gate swings rail to rail runs from a switch rail VSW = min(VDD, 3.1 V), which keeps every gate within the 3.3 V rating of the HV devices.
+
+## Block diagram
+
+```
+ VREFP ──┬──────────────────────────────────────────────┐
+         │ coarse_string (32 x 2 kohm)                   │ vi_amp ── follower ── X ── replica (2 Mohm) ── VREFN
+         │ taps c0..c31                                  │             │
+   coarse_mux (level_shifter + tgate) ── CT              │      pmirror P0 ─┬─ P1 ──► interp top
+         │                              │                │                  └─ P2 ──► nmirror N0
+         │             cal_switch (run tgate ∥ 1 Mohm)   │
+         │                              │                │
+         │                              IB ◄── interp bottom, nmirror N1 + 5-bit trim (sink)
+         │              comparator (IB against CT) ──► tintap_ctrl (reset synchroniser, SAR, decoders)
+         │
+   interp taps t0..t31 ── fine_mux (level_shifter + tgate) ── buffer ── VOUT
+ VREFN ──┘
+ switch_rail: VSW = min(VDD, 3.1 V)      bias: IBIAS (1 uA) into every block
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Level | Description |
+|---|---|---|---|
+| VDD | supply | 2.7 to 3.6 V | Analog supply |
+| VDD_LOGIC | supply | 1.2 V | Control logic and level-shifter inputs |
+| VSS | ground | 0 V | Common ground |
+| VREFP | input | 1.3 V | Top reference, coarse string top, V-to-I target |
+| VREFN | input | 0.3 V | Bottom reference, coarse string and replica bottom |
+| IBIAS | input | 1 uA | Bias current flowing into the pin |
+| CLK | input | 1.2 V, 1 MHz | Logic and calibration clock |
+| RESET_N | input | 1.2 V | Asynchronous assert, synchronised release, starts calibration. Release it at least 50 us after VDD, VDD_LOGIC, VREFP, VREFN and IBIAS are all within range |
+| CODE[9:0] | input | 1.2 V | Output code, sampled on each rising CLK edge once calibrated |
+| CAL_DONE | output | 1.2 V | Rises when calibration ends |
+| VOUT | output | 0.3 to 1.3 V | Buffered output into 10 pF in parallel with 100 kohm |
+
+## Operation
+
+After calibration the run switch shorts the 1 Mohm sense resistor and the comparator is unbiased. CODE[9:5] selects coarse tap k and CODE[4:0] selects interpolator tap j, so VOUT is the tap voltage plus j interpolator steps, plus the buffer offset, which is not trimmed. The code register samples CODE on each rising CLK edge, and the tap selects change on that edge.
+
+RESET_N low sets the trim code to 16, closes the run switch, selects coarse tap 16 and holds CAL_DONE low. After the synchronised release the sequencer waits 14 cycles with the comparator biased, and then runs five SAR steps of 12 cycles each.
+
+| Step phase | Cycles | Run switch | Action |
+|---|---|---|---|
+| Auto-zero | 2 | closed | The trial bit is set and the comparator stores its offset |
+| Sense | 8 | open | The residual current builds a voltage across the 1 Mohm sense resistor |
+| Latch and decide | 2 | open | The latch resolves, and the bit is kept while the sink current is below the source current |
+
+CAL_DONE rises 76 cycles after reset release. The 1/8-unit centring leg then switches on, which centres the residual within half a trim step, and the selects take the code on CODE. A new RESET_N low restarts the sequence at any time, and CODE is ignored until CAL_DONE rises.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| circuits/ | One SPICE subcircuit for each block. coarse_string, coarse_mux and fine_mux are typed out by scripts/generate_netlists.py |
+| rtl/ | tintap_ctrl.sv, the control logic |
+| benches/ | ngspice benches, one for each figure |
+| measure/ | Python measurement of the whole-circuit bench |
+| signoff/ | Sign-off configuration, the copy of the locked limits and the pending list |
+| tests/ | Unit tests of the measurement, planted faults and test inputs |
+| doc/ | Design review, failure notes and plots |
+
+## Running
+
+The project needs ngspice 45 with the Icarus Verilog co-simulation library, Icarus Verilog, Python 3 with venv, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `SIGNOFF OPEN` means that every remaining failure is listed in `signoff/pending`.
+
+Two commands do everything on a fresh machine, including the Python set-up:
+
+| Command | What it does |
+|---|---|
+| `make dac` | Runs the whole circuit with the logic at the typical corner and writes `doc/transfer.png` |
+| `make test` | Runs the unit tests with pytest, then `signoff run` on every configuration in `signoff/` |
+
+CI runs `bash .ci/run`, which installs what is missing, calls `make test` and prints `signoff/pending`.
