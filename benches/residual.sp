@@ -4,13 +4,18 @@ Tintap calibration and residual bench
 .include $ROOT/circuits/tintap_core.spice
 .option method=gear reltol=1e-4
 
+* Delay VREFP by reference_delay, and reset with it, for the late-reference run
+.param reference_delay=0
+.param shift={reference_delay}
+.csparam shift={reference_delay}
+
 * Supplies
 * Power up in 2 us, since the whole circuit has no reliable operating point
 vdd vdd 0 pwl(0 0 2u {vdd})
 vlogic vdd_logic 0 pwl(0 0 2u {vdd_logic})
 
 * References through their source impedance
-vrefp_source vrefp_source 0 pwl(0 0 2u 1.3)
+vrefp_source vrefp_source 0 pwl(0 0 {shift} 0 {shift+2u} 1.3)
 rrefp vrefp_source vrefp 100
 crefp vrefp 0 100p
 vrefn_source vrefn_source 0 pwl(0 0 2u 0.3)
@@ -26,34 +31,33 @@ rref 0 ibias 10meg
 vclk clk_source 0 pulse(0 {vdd_logic} 0 5n 5n 495n 1u)
 rclk clk_source clk 1k
 cclk clk 0 20f
-vreset reset_source 0 pwl(0 0 52.3u 0 52.305u {vdd_logic})
+vreset reset_source 0 pwl(0 0 {shift+52.3u} 0 {shift+52.305u} {vdd_logic})
 rreset reset_source reset_n 1k
 creset reset_n 0 20f
 
-* Play taps 0, 16 and 31 after calibration
-acodes [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] code_player
-.model code_player d_source(input_file="$ROOT/tests/cases/residual_codes.txt")
-acode_out [d_code9 d_code8 d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0] [code_source9 code_source8 code_source7 code_source6 code_source5 code_source4 code_source3 code_source2 code_source1 code_source0] edge_5ns
-.model edge_5ns dac_bridge(out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2} input_load=1f t_rise=5n t_fall=5n)
-rcode0 code_source0 code0 1k
+* Play taps 0, 16 and 31 after calibration with 5 ns edges through 1 kohm
+* CODE[9] selects tap 16, and CODE[9:5] all high select tap 31
+vtap16 tap16_source 0 pwl(0 0 {shift+135.5u} 0 {shift+135.505u} {vdd_logic})
+vtap31 tap31_source 0 pwl(0 0 {shift+141.5u} 0 {shift+141.505u} {vdd_logic})
+rcode9 tap16_source code9 1k
+rcode8 tap31_source code8 1k
+rcode7 tap31_source code7 1k
+rcode6 tap31_source code6 1k
+rcode5 tap31_source code5 1k
+rcode0 code0 0 1k
+rcode1 code1 0 1k
+rcode2 code2 0 1k
+rcode3 code3 0 1k
+rcode4 code4 0 1k
 ccode0 code0 0 20f
-rcode1 code_source1 code1 1k
 ccode1 code1 0 20f
-rcode2 code_source2 code2 1k
 ccode2 code2 0 20f
-rcode3 code_source3 code3 1k
 ccode3 code3 0 20f
-rcode4 code_source4 code4 1k
 ccode4 code4 0 20f
-rcode5 code_source5 code5 1k
 ccode5 code5 0 20f
-rcode6 code_source6 code6 1k
 ccode6 code6 0 20f
-rcode7 code_source7 code7 1k
 ccode7 code7 0 20f
-rcode8 code_source8 code8 1k
 ccode8 code8 0 20f
-rcode9 code_source9 code9 1k
 ccode9 code9 0 20f
 
 * Control logic in Icarus
@@ -81,12 +85,14 @@ set num_threads=1
 save v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vrefp) v(vrefn) v(xcore.top) v(ib) v(t31)
 + v(xcore.c1) v(xcore.c15) v(xcore.c16) v(xcore.c30) v(xcore.c31)
 + @n.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] @n.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids] @n.xcore.xsense.xsense1.nr1[ibody]
-tran 10n 147u 0 50n uic
+let stop = shift + 147e-6
+tran 10n $&stop 0 50n uic
 
 * Check that calibration ended before the taps are read
 let threshold = vecmax(v(cal_done)) / 2
 meas tran done_time when v(cal_done)=$&threshold rise=1
-if done_time > 129u
+let latest = shift + 129e-6
+if done_time gt latest
   echo "residual: calibration ended late, at $&done_time"
   meas tran late_calibration when v(no_such_node)=1
 end
@@ -96,7 +102,7 @@ let trim_code = 0
 let weight = 1
 foreach bit trim0 trim1 trim2 trim3 trim4
   let level = v($bit)[length(time)-1]
-  if level > threshold
+  if level gt threshold
     let trim_code = trim_code + weight
   end
   let weight = weight * 2
@@ -104,14 +110,20 @@ end
 echo "trim_code = $&trim_code"
 
 * Average the residual at taps 0, 16 and 31
+let tap0_from = shift + 135e-6
+let tap0_to = shift + 136e-6
+let tap16_from = shift + 141e-6
+let tap16_to = shift + 142e-6
+let tap31_from = shift + 146e-6
+let tap31_to = shift + 147e-6
 * Take the residual from IB into CT, where ibody counts the other way
 let residual = @n.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] + @n.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids] - @n.xcore.xsense.xsense1.nr1[ibody]
 let lsb = (v(vrefp) - v(vrefn)) / 1024
 let span = v(xcore.top) - v(ib)
 let fine31 = v(t31) - v(ib)
-meas tran residual_tap0 avg residual from=135u to=136u
-meas tran residual_tap16 avg residual from=141u to=142u
-meas tran residual_tap31 avg residual from=146u to=147u
+meas tran residual_tap0 avg residual from=$&tap0_from to=$&tap0_to
+meas tran residual_tap16 avg residual from=$&tap16_from to=$&tap16_to
+meas tran residual_tap31 avg residual from=$&tap31_from to=$&tap31_to
 let current_tap0 = residual_tap0 * 1e9
 let current_tap16 = residual_tap16 * 1e9
 let current_tap31 = residual_tap31 * 1e9
@@ -123,21 +135,21 @@ echo "residual: tap 31"
 echo "current_na = $&current_tap31"
 
 * Compare the span with one coarse step
-meas tran lsb_mid avg lsb from=141u to=142u
-meas tran span_mid avg span from=141u to=142u
+meas tran lsb_mid avg lsb from=$&tap16_from to=$&tap16_to
+meas tran span_mid avg span from=$&tap16_from to=$&tap16_to
 let span_error = (span_mid / (32 * lsb_mid) - 1) * 100
 echo "span_error_pct = $&span_error"
 
 * Form each boundary step from coarse units and the span
-meas tran fine_bottom avg fine31 from=135u to=136u
-meas tran fine_middle avg fine31 from=141u to=142u
-meas tran fine_top avg fine31 from=146u to=147u
-meas tran unit_bottom avg v(xcore.c1) from=135u to=136u
-meas tran base_bottom avg v(vrefn) from=135u to=136u
-meas tran unit_middle avg v(xcore.c16) from=141u to=142u
-meas tran base_middle avg v(xcore.c15) from=141u to=142u
-meas tran unit_top avg v(xcore.c31) from=146u to=147u
-meas tran base_top avg v(xcore.c30) from=146u to=147u
+meas tran fine_bottom avg fine31 from=$&tap0_from to=$&tap0_to
+meas tran fine_middle avg fine31 from=$&tap16_from to=$&tap16_to
+meas tran fine_top avg fine31 from=$&tap31_from to=$&tap31_to
+meas tran unit_bottom avg v(xcore.c1) from=$&tap0_from to=$&tap0_to
+meas tran base_bottom avg v(vrefn) from=$&tap0_from to=$&tap0_to
+meas tran unit_middle avg v(xcore.c16) from=$&tap16_from to=$&tap16_to
+meas tran base_middle avg v(xcore.c15) from=$&tap16_from to=$&tap16_to
+meas tran unit_top avg v(xcore.c31) from=$&tap31_from to=$&tap31_to
+meas tran base_top avg v(xcore.c30) from=$&tap31_from to=$&tap31_to
 let dnl_bottom = (unit_bottom - base_bottom - fine_bottom) / lsb_mid - 1
 let dnl_middle = (unit_middle - base_middle - fine_middle) / lsb_mid - 1
 let dnl_top = (unit_top - base_top - fine_top) / lsb_mid - 1

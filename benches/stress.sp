@@ -34,9 +34,20 @@ xbuffer vdd 0 buffer_in buffer_out buffer_out ibbuffer buffer
 cload buffer_out 0 10p
 rload buffer_out 0 100k
 
-* comparator latch
-* The latch goes here on the same rail, with its own label and list below:
-* xcomparator vdd vsw vdd_logic 0 inp inn en enb az azb latch latchb out ibcomparator comparator
+* comparator latch, auto-zeroed and deciding every 2 us
+xbiascomparator ibcomparator biasgate 0 0 sg13_hv_nmos w=2u l=2u
+vcompare_inn inn 0 0.8
+vcompare_inp inp_source 0 pulse(0.795 0.805 0 5n 5n 2u 4u)
+rcompare_inp inp_source inp 8k
+venable enable_in 0 {vdd_logic}
+vzero zero_source 0 pulse(0 {vdd_logic} 0.2u 5n 5n 0.5u 2u)
+rzero zero_source zero_in 1k
+vlatch latch_source 0 pulse(0 {vdd_logic} 1.2u 5n 5n 0.6u 2u)
+rlatch latch_source latch_in 1k
+xshift_enable enable_in en enb vdd_logic vsw 0 level_shifter
+xshift_zero zero_in az azb vdd_logic vsw 0 level_shifter
+xshift_latch latch_in latch latchb vdd_logic vsw 0 level_shifter
+xcomparator vdd vsw vdd_logic 0 inp inn en enb az azb latch latchb compare_out ibcomparator comparator
 
 .option method=gear reltol=1e-4
 
@@ -70,6 +81,15 @@ echo "max_gate_v = $&worst"
 echo "buffer"
 let worst = 0
 foreach pair v(ibbuffer)-v(vdd) v(ibbuffer)-v(xbuffer.tail) v(ibbuffer)-v(buffer_out) v(buffer_in)-v(xbuffer.tail) v(buffer_in)-v(xbuffer.first) v(buffer_out)-v(xbuffer.tail) v(buffer_out)-v(xbuffer.mirror) v(xbuffer.mirror) v(xbuffer.mirror)-v(xbuffer.first) v(xbuffer.first) v(xbuffer.first)-v(buffer_out)
+  let term = vecmax(abs($pair))
+  echo "$pair $&term"
+  let worst = (worst+term+abs(worst-term))/2
+end
+echo "max_gate_v = $&worst"
+
+echo "comparator latch"
+let worst = 0
+foreach pair v(latch) v(latch)-v(xcomparator.latch_tail) v(latch)-v(vsw) v(latch)-v(xcomparator.decide_n) v(latch)-v(xcomparator.decide_p) v(latch)-v(xcomparator.stage_n) v(latch)-v(xcomparator.stage_p) v(xcomparator.sample_p)-v(xcomparator.stage_n) v(xcomparator.sample_p)-v(xcomparator.latch_tail) v(xcomparator.sample_n)-v(xcomparator.stage_p) v(xcomparator.sample_n)-v(xcomparator.latch_tail) v(xcomparator.decide_p)-v(xcomparator.decide_n) v(xcomparator.decide_p)-v(xcomparator.stage_n) v(xcomparator.decide_n)-v(xcomparator.stage_p) v(xcomparator.decide_p)-v(vsw) v(xcomparator.decide_n)-v(vsw)
   let term = vecmax(abs($pair))
   echo "$pair $&term"
   let worst = (worst+term+abs(worst-term))/2

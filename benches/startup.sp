@@ -1,0 +1,83 @@
+V-to-I start-up
+* Ramp the supply
+vdd vdd 0 pwl(0 0 10u {vdd})
+
+* Feed the references
+vrefp_source refp_source 0 1.3
+rrefp refp_source vrefp 100
+crefp vrefp 0 100p
+vrefn_source refn_source 0 0.3
+rrefn refn_source vrefn 100
+crefn vrefn 0 100p
+
+* Feed the bias current
+ibias 0 ibias dc 1u
+ribias ibias 0 10meg
+
+* Bias the blocks, spare sinks to vdd
+xbias vdd 0 ibias ib_vi ib_buf ib_rail ib_cmp ib_nm vcas bias
+vbuf ib_buf vdd 0
+vrail ib_rail vdd 0
+vcmp ib_cmp vdd 0
+
+* Close the converter loop
+xvi vdd 0 vrefp x d0 ib_vi vi_amp
+xreplica x vrefn 0 replica
+
+* Mirror the current, with an ammeter
+xpmirror vdd d0 o1 o2 vcas 0 pmirror
+vmeter1 o1 t32 0
+
+* Load the interpolator
+xinterp t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 t32 0 interp
+xw1 t32 0 cparasitic c=20f
+
+* Hold t0 at coarse tap 16
+vmeter2 t0 tap_source 0
+vtap tap_source 0 0.8
+
+* Sink at trim 16
+xnmirror 0 o2 t0 trim0 trim1 trim2 trim3 trim4 centre ib_nm nmirror
+vtrim4 trim4_source 0 pwl(0 0 10u {min(vdd, 3.1)})
+rtrim4 trim4_source trim4 1k
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vtrim2 trim2 0 0
+vtrim3 trim3 0 0
+vcentre centre 0 0
+
+.option method=gear reltol=1e-4
+.control
+set num_threads=1
+save i(vmeter1) v(x) v(vdd) v(xvi.gate) v(d0)
+
+* Run the ramp
+tran 20n 90u 0 50n
+echo "progress: transient done"
+
+* Report the follower gate peak
+let follower_vgs = v(xvi.gate) - v(x)
+let peak_vgs = vecmax(follower_vgs)
+echo "progress: follower gate-source peak $&peak_vgs V"
+
+* Take the final current
+meas tran final_current avg i(vmeter1) from=89u to=90u
+meas tran early_current avg i(vmeter1) from=79u to=80u
+let drift = abs(early_current/final_current - 1)*100
+echo "progress: final current $&final_current A, drift over the last 10 us $&drift %"
+
+* Void the run while it drifts
+if drift > 0.1
+  meas tran still_drifting when v(vdd)=1e3
+end
+
+* Find the last exit from the band
+let band = abs(i(vmeter1)/final_current - 1) - 0.005
+meas tran leave_time when band=0 cross=last
+let settle = leave_time*1e6 - 10
+if settle < 0
+  let settle = 0
+end
+echo "settle_us = $&settle"
+.endc
+.end

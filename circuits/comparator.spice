@@ -1,0 +1,110 @@
+* Auto-zeroed latched comparator
+.subckt comparator vdd vsw vdd_logic vss inp inn en enb az azb latch latchb out ib
+
+* Only enb gates the bias. Pins en and latchb are kept for the interface and are not connected inside.
+
+* bias diode and enable switch
+xdiode pbias pbias vdd vdd sg13_hv_pmos w=4u l=8u  ; 1 uA, long for tail match
+
+* Open the bias path with a PMOS alone. An NMOS here would see 3.6 V gate to drain once pbias floats up to VDD.
+xenable pbias enb ib vdd sg13_hv_pmos w=2u l=0.5u  ; gate at VSW when off leaves under 0.25 V of VSG across diode and switch each
+
+* preamp tail
+xtail tail pbias vdd vdd sg13_hv_pmos w=4u l=8u  ; 1 uA, matches the diode
+
+* preamp input pair
+xinput_p preamp_n inp tail tail sg13_hv_pmos w=20u l=1u  ; weak inversion for gm, body at source
+xinput_n preamp_p inn tail tail sg13_hv_pmos w=20u l=1u  ; weak inversion for gm, body at source
+
+* preamp loads, fourteen units a side
+xload_p1 preamp_p load_p1 vss rhigh w=1u l=67.5u  ; 100 kohm unit, 1.4 Mohm sets gain near 17 so the latch offset divides down
+xload_p2 load_p1 load_p2 vss rhigh w=1u l=67.5u  ; unit
+xload_p3 load_p2 load_p3 vss rhigh w=1u l=67.5u  ; unit
+xload_p4 load_p3 load_p4 vss rhigh w=1u l=67.5u  ; unit
+xload_p5 load_p4 load_p5 vss rhigh w=1u l=67.5u  ; unit
+xload_p6 load_p5 load_p6 vss rhigh w=1u l=67.5u  ; unit
+xload_p7 load_p6 load_p7 vss rhigh w=1u l=67.5u  ; unit
+xload_p8 load_p7 load_p8 vss rhigh w=1u l=67.5u  ; unit
+xload_p9 load_p8 load_p9 vss rhigh w=1u l=67.5u  ; unit
+xload_p10 load_p9 load_p10 vss rhigh w=1u l=67.5u  ; unit
+xload_p11 load_p10 load_p11 vss rhigh w=1u l=67.5u  ; unit
+xload_p12 load_p11 load_p12 vss rhigh w=1u l=67.5u  ; unit
+xload_p13 load_p12 load_p13 vss rhigh w=1u l=67.5u  ; unit
+xload_p14 load_p13 vss vss rhigh w=1u l=67.5u  ; unit
+xload_n1 preamp_n load_n1 vss rhigh w=1u l=67.5u  ; unit
+xload_n2 load_n1 load_n2 vss rhigh w=1u l=67.5u  ; unit
+xload_n3 load_n2 load_n3 vss rhigh w=1u l=67.5u  ; unit
+xload_n4 load_n3 load_n4 vss rhigh w=1u l=67.5u  ; unit
+xload_n5 load_n4 load_n5 vss rhigh w=1u l=67.5u  ; unit
+xload_n6 load_n5 load_n6 vss rhigh w=1u l=67.5u  ; unit
+xload_n7 load_n6 load_n7 vss rhigh w=1u l=67.5u  ; unit
+xload_n8 load_n7 load_n8 vss rhigh w=1u l=67.5u  ; unit
+xload_n9 load_n8 load_n9 vss rhigh w=1u l=67.5u  ; unit
+xload_n10 load_n9 load_n10 vss rhigh w=1u l=67.5u  ; unit
+xload_n11 load_n10 load_n11 vss rhigh w=1u l=67.5u  ; unit
+xload_n12 load_n11 load_n12 vss rhigh w=1u l=67.5u  ; unit
+xload_n13 load_n12 load_n13 vss rhigh w=1u l=67.5u  ; unit
+xload_n14 load_n13 vss vss rhigh w=1u l=67.5u  ; unit
+
+* offset storage
+xstore_p sample_p preamp_p cap_cmim w=9u l=9u  ; 0.12 pF, settles within 2 us through the 1.4 Mohm load at slow_cold
+xstore_n sample_n preamp_n cap_cmim w=9u l=9u  ; 0.12 pF, bottom plate on the preamp side
+
+* auto-zero switches to the tail node
+xzero_pn sample_p az tail vss sg13_hv_nmos w=1u l=0.6u  ; small, matched charge injection
+xzero_pp sample_p azb tail vsw sg13_hv_pmos w=1u l=0.5u  ; small, matched charge injection
+xzero_nn sample_n az tail vss sg13_hv_nmos w=1u l=0.6u  ; small, matched charge injection
+xzero_np sample_n azb tail vsw sg13_hv_pmos w=1u l=0.5u  ; small, matched charge injection
+
+* latch tail and inputs
+xlatch_tail latch_tail latch vss vss sg13_hv_nmos w=2u l=2u  ; slow discharge gives the input pair time to integrate
+xlatch_p stage_n sample_p latch_tail vss sg13_hv_nmos w=12u l=1u  ; 2 mV threshold sigma, kickback through its gate now limits the offset
+xlatch_n stage_p sample_n latch_tail vss sg13_hv_nmos w=12u l=1u  ; 2 mV threshold sigma, kickback through its gate now limits the offset
+
+* regenerative pairs
+xcross_np decide_n decide_p stage_n vss sg13_hv_nmos w=4u l=1u  ; area for offset
+xcross_nn decide_p decide_n stage_p vss sg13_hv_nmos w=4u l=1u  ; area for offset
+xcross_pp decide_n decide_p vsw vsw sg13_hv_pmos w=4u l=1u  ; area for offset
+xcross_pn decide_p decide_n vsw vsw sg13_hv_pmos w=4u l=1u  ; area for offset
+
+* precharge while latch is low
+xreset_dn decide_n latch vsw vsw sg13_hv_pmos w=1u l=0.5u  ; precharge
+xreset_dp decide_p latch vsw vsw sg13_hv_pmos w=1u l=0.5u  ; precharge
+xreset_sn stage_n latch vsw vsw sg13_hv_pmos w=1u l=0.5u  ; clears the stack between decisions
+xreset_sp stage_p latch vsw vsw sg13_hv_pmos w=1u l=0.5u  ; clears the stack between decisions
+
+* buffer the latch outputs
+xbuffer_pn set decide_n vss vss sg13_hv_nmos w=1u l=0.6u  ; equal loads on both outputs, so the held state cannot bias the latch
+xbuffer_pp set decide_n vsw vsw sg13_hv_pmos w=1u l=0.5u
+xbuffer_nn reset decide_p vss vss sg13_hv_nmos w=1u l=0.6u
+xbuffer_np reset decide_p vsw vsw sg13_hv_pmos w=1u l=0.5u
+
+* hold the decision, NOR pair on VSW
+xhold_pa hold_p reset vss vss sg13_hv_nmos w=1u l=0.6u
+xhold_pb hold_p hold_n vss vss sg13_hv_nmos w=1u l=0.6u
+xhold_pc hold_p hold_n hold_pm vsw sg13_hv_pmos w=1u l=0.5u
+xhold_pd hold_pm reset vsw vsw sg13_hv_pmos w=1u l=0.5u
+xhold_na hold_n set vss vss sg13_hv_nmos w=1u l=0.6u
+xhold_nb hold_n hold_p vss vss sg13_hv_nmos w=1u l=0.6u
+xhold_nc hold_n hold_p hold_nm vsw sg13_hv_pmos w=1u l=0.5u
+xhold_nd hold_nm set vsw vsw sg13_hv_pmos w=1u l=0.5u
+xhold_clear hold_p enb vss vss sg13_hv_nmos w=1u l=0.6u  ; clears the held bit while off, so the pair never starts metastable
+
+* shift down to VDD_LOGIC
+xshift_n shifted hold_p vss vss sg13_hv_nmos w=1u l=0.6u  ; gate sees VSW
+xshift_p shifted hold_p vdd_logic vdd_logic sg13_hv_pmos w=4u l=0.5u  ; HV device, its gate reaches VSW above its source
+xbuffer out shifted vdd_logic vss sg13g2_inv_1
+
+* wire loads
+xwire_inp inp vss cparasitic c=5f
+xwire_inn inn vss cparasitic c=5f
+xwire_pbias pbias vss cparasitic c=5f
+xwire_tail tail vss cparasitic c=5f
+xwire_preamp_p preamp_p vss cparasitic c=5f
+xwire_preamp_n preamp_n vss cparasitic c=5f
+xwire_sample_p sample_p vss cparasitic c=3f
+xwire_sample_n sample_n vss cparasitic c=3f
+xwire_decide_p decide_p vss cparasitic c=2f
+xwire_decide_n decide_n vss cparasitic c=2f
+xwire_out out vss cparasitic c=5f
+.ends comparator

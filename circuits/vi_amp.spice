@@ -1,0 +1,61 @@
+* V-to-I amplifier
+.subckt vi_core vdd vss vrefp x out ib
+
+* Mirror the reference
+xrref vdd sref vss rppd w=1u l=387u  ; 100 kohm, 0.1 V like the loads
+xpref vbp vbp sref vdd sg13_hv_pmos w=8u l=16u  ; 1 uA diode, strong inversion for mirror match
+xrpc vbp ib vss rppd w=1u l=775u  ; 200 kohm, leaves 0.25 V of output swing at 2.7 V, -40 C
+
+* Feed the tail
+xrtail vdd stail vss rppd w=1u l=387u  ; 100 kohm
+xptail tail vbp stail vdd sg13_hv_pmos w=8u l=16u  ; 1 uA
+
+* Compare x with vrefp
+xpin1 fold2 x tail tail sg13_hv_pmos w=20u l=8u  ; feedback input on the output side
+xpin2 fold1 vrefp tail tail sg13_hv_pmos w=20u l=8u  ; 160 um2 for offset, moderate inversion
+
+* Bias the nmos side
+xrpnb vdd spnb vss rppd w=1u l=775u  ; 200 kohm
+xpnb vbnc vbp spnb vdd sg13_hv_pmos w=4u l=16u  ; 0.5 uA
+xrnc vbnc vbn vss rppd w=1u l=1160u  ; 300 kohm, 0.15 V above the sink gate
+xnb vbn vbn snb vss sg13_hv_nmos w=4u l=16u  ; half a sink at the same density
+xrnb snb vss vss rppd w=1u l=1550u  ; 400 kohm, same 0.2 V as the sinks
+
+* Sink the folding branches
+xns1 fold1 vbn sink1 vss sg13_hv_nmos w=8u l=16u  ; 1 uA, strong inversion keeps offset low
+xns2 fold2 vbn sink2 vss sg13_hv_nmos w=8u l=16u  ; 1 uA, strong inversion keeps offset low
+xrns1 sink1 vss vss rppd w=1u l=775u  ; 200 kohm, cuts the sink gm that turns mismatch into offset
+xrns2 sink2 vss vss rppd w=1u l=775u  ; 200 kohm, cuts the sink gm that turns mismatch into offset
+
+* Cascode the folding nodes
+xnc1 mirror vbnc fold1 vss sg13_hv_nmos w=4u l=2u  ; wide, low vgs for sink headroom
+xnc2 out vbnc fold2 vss sg13_hv_nmos w=4u l=2u  ; wide, low vgs for sink headroom
+
+* Load with a cascoded mirror
+xrl1 vdd sl1 vss rppd w=1u l=775u  ; 200 kohm, 0.1 V, cuts the load gm
+xrl2 vdd sl2 vss rppd w=1u l=775u  ; 200 kohm, 0.1 V, cuts the load gm
+xpl1 load1 mirror sl1 vdd sg13_hv_pmos w=4u l=16u  ; 0.5 uA, reference density
+xpl2 load2 mirror sl2 vdd sg13_hv_pmos w=4u l=16u  ; 0.5 uA, reference density
+xpc1 mirror ib load1 load1 sg13_hv_pmos w=4u l=16u  ; body to source
+xpc2 out ib load2 load2 sg13_hv_pmos w=4u l=16u  ; body to source
+
+* Set the dominant pole
+xcc out vss cap_cmim w=58u l=58u  ; 5 pF, 170 kHz crossover
+.ends vi_core
+
+.subckt vi_follower d g x
+
+* Drive x from the gate
+xnf d g x x sg13_hv_nmos w=20u l=1u  ; isolated, weak inversion for a low x impedance
+.ends vi_follower
+
+.subckt vi_amp vdd vss vrefp x d ib
+
+* Join amplifier and follower
+xcore vdd vss vrefp x gate ib vi_core
+xfollower d gate x vi_follower
+
+* Add wire loads
+xw1 gate vss cparasitic c=5f
+xw2 x vss cparasitic c=20f
+.ends vi_amp
