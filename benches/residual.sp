@@ -15,7 +15,7 @@ vdd vdd 0 pwl(0 0 2u {vdd})
 vlogic vdd_logic 0 pwl(0 0 2u {vdd_logic})
 
 * References through their source impedance
-vrefp_source vrefp_source 0 pwl(0 0 {shift} 0 {shift+2u} 1.3)
+vrefp_source vrefp_source 0 pwl(0 0 {shift+1n} 0 {shift+2u} 1.3)
 rrefp vrefp_source vrefp 100
 crefp vrefp 0 100p
 vrefn_source vrefn_source 0 pwl(0 0 2u 0.3)
@@ -82,7 +82,7 @@ rbuffer_bias vdd ib_buf 1meg
 .control
 set num_threads=1
 * Save the sense path device currents, since the core holds no ammeter
-save v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vrefp) v(vrefn) v(xcore.top) v(ib) v(t31)
+save v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vrefp) v(vrefn) v(xcore.top) v(ib) v(xcore.ct) v(t31)
 + v(xcore.c1) v(xcore.c15) v(xcore.c16) v(xcore.c30) v(xcore.c31)
 + @n.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] @n.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids] @n.xcore.xsense.xsense1.nr1[ibody]
 let stop = shift + 147e-6
@@ -117,7 +117,9 @@ let tap16_to = shift + 142e-6
 let tap31_from = shift + 146e-6
 let tap31_to = shift + 147e-6
 * Take the residual from IB into CT, where ibody counts the other way
-let residual = @n.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] + @n.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids] - @n.xcore.xsense.xsense1.nr1[ibody]
+* PSP reports ids unsigned when the channel runs source to drain, so the switch voltage gives its direction
+let direction = 2 * ((v(ib) - v(xcore.ct)) ge 0) - 1
+let residual = direction * (@n.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] + @n.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids]) - @n.xcore.xsense.xsense1.nr1[ibody]
 let lsb = (v(vrefp) - v(vrefn)) / 1024
 let span = v(xcore.top) - v(ib)
 let fine31 = v(t31) - v(ib)

@@ -47,7 +47,7 @@ vmeter2 t0 tap_source 0
 vtap tap_source 0 0.8
 
 * Sink at trim 16
-xnmirror 0 o2 t0 trim0 trim1 trim2 trim3 trim4 centre ib_nm nmirror
+xnmirror 0 o2 t0 trim0 trim1 trim2 trim3 trim4 centre trimb0 trimb1 trimb2 trimb3 trimb4 centreb steer ib_nm nmirror
 vtrim4 trim4_source 0 {min(vdd, 3.1)}
 rtrim4 trim4_source trim4 1k
 vtrim0 trim0 0 0
@@ -55,6 +55,15 @@ vtrim1 trim1 0 0
 vtrim2 trim2 0 0
 vtrim3 trim3 0 0
 vcentre centre 0 0
+vtrimb4 trimb4 0 0
+* Steer the off legs to the rail
+vsteer steer_source 0 {min(vdd, 3.1)}
+rsteer steer_source steer 1k
+rtrimb0 steer trimb0 1k
+rtrimb1 steer trimb1 1k
+rtrimb2 steer trimb2 1k
+rtrimb3 steer trimb3 1k
+rcentreb steer centreb 1k
 
 .option method=gear reltol=1e-4
 

@@ -1,5 +1,5 @@
 * Trimmed NMOS sink
-.subckt nmirror vss in out trim0 trim1 trim2 trim3 trim4 centre ib
+.subckt nmirror vss in out trim0 trim1 trim2 trim3 trim4 centre trimb0 trimb1 trimb2 trimb3 trimb4 centreb dump ib
 
 * cascode bias from ib
 xbias ib ib vss vss sg13_hv_nmos w=2u l=8u  ; 160 times the cascode current density, holds N0 and N1 near 0.27 V
@@ -79,28 +79,33 @@ xtrim4_1 leg4 in vss vss sg13_hv_nmos w=8u l=32u  ; unit
 xtrim4_2 leg4 in vss vss sg13_hv_nmos w=8u l=32u  ; unit
 xtrim4_3 leg4 in vss vss sg13_hv_nmos w=8u l=32u  ; unit
 xtrim4_4 leg4 in vss vss sg13_hv_nmos w=8u l=32u  ; unit
-xswitch4 sum trim4 leg4 vss sg13_hv_nmos w=1u l=0.6u  ; series switch in the drain, its drop only moves VDS
+xswitch4 sum trim4 leg4 vss sg13_hv_nmos w=1u l=0.6u  ; steering switch in the drain, its drop only moves VDS
+xdump4 dump trimb4 leg4 vss sg13_hv_nmos w=1u l=0.6u  ; steers the leg to the dump while off, so the stack's inner nodes stay biased
 
 * trim3 leg, 2 units
 xtrim3_1 leg3 in vss vss sg13_hv_nmos w=8u l=32u  ; unit
 xtrim3_2 leg3 in vss vss sg13_hv_nmos w=8u l=32u  ; unit
-xswitch3 sum trim3 leg3 vss sg13_hv_nmos w=1u l=0.6u  ; series switch
+xswitch3 sum trim3 leg3 vss sg13_hv_nmos w=1u l=0.6u  ; steering switch
+xdump3 dump trimb3 leg3 vss sg13_hv_nmos w=1u l=0.6u  ; dump switch
 
 * trim2 leg, 1 unit
 xtrim2_1 leg2 in vss vss sg13_hv_nmos w=8u l=32u  ; unit
-xswitch2 sum trim2 leg2 vss sg13_hv_nmos w=1u l=0.6u  ; series switch
+xswitch2 sum trim2 leg2 vss sg13_hv_nmos w=1u l=0.6u  ; steering switch
+xdump2 dump trimb2 leg2 vss sg13_hv_nmos w=1u l=0.6u  ; dump switch
 
 * trim1 leg, 1/2 unit as two in series
 xhalf_1 half_1 in vss vss sg13_hv_nmos w=8u l=32u  ; units in series on one gate act as one unit of their summed length
 xhalf_2 leghalf in half_1 vss sg13_hv_nmos w=8u l=32u  ; unit
-xswitch_half sum trim1 leghalf vss sg13_hv_nmos w=1u l=0.6u  ; series switch
+xswitch_half sum trim1 leghalf vss sg13_hv_nmos w=1u l=0.6u  ; steering switch
+xdump_half dump trimb1 leghalf vss sg13_hv_nmos w=1u l=0.6u  ; dump switch
 
 * trim0 leg, 1/4 unit as four in series
 xquarter_1 quarter_1 in vss vss sg13_hv_nmos w=8u l=32u  ; units in series on one gate act as one unit of their summed length
 xquarter_2 quarter_2 in quarter_1 vss sg13_hv_nmos w=8u l=32u  ; unit
 xquarter_3 quarter_3 in quarter_2 vss sg13_hv_nmos w=8u l=32u  ; unit
 xquarter_4 legquarter in quarter_3 vss sg13_hv_nmos w=8u l=32u  ; unit
-xswitch_quarter sum trim0 legquarter vss sg13_hv_nmos w=1u l=0.6u  ; series switch
+xswitch_quarter sum trim0 legquarter vss sg13_hv_nmos w=1u l=0.6u  ; steering switch
+xdump_quarter dump trimb0 legquarter vss sg13_hv_nmos w=1u l=0.6u  ; dump switch
 
 * centring leg, 1/8 unit as eight in series
 xeighth_1 eighth_1 in vss vss sg13_hv_nmos w=8u l=32u  ; units in series on one gate act as one unit of their summed length
@@ -111,11 +116,13 @@ xeighth_5 eighth_5 in eighth_4 vss sg13_hv_nmos w=8u l=32u  ; unit
 xeighth_6 eighth_6 in eighth_5 vss sg13_hv_nmos w=8u l=32u  ; unit
 xeighth_7 eighth_7 in eighth_6 vss sg13_hv_nmos w=8u l=32u  ; unit
 xeighth_8 legeighth in eighth_7 vss sg13_hv_nmos w=8u l=32u  ; unit
-xswitch_eighth sum centre legeighth vss sg13_hv_nmos w=1u l=0.6u  ; series switch
+xswitch_eighth sum centre legeighth vss sg13_hv_nmos w=1u l=0.6u  ; steering switch
+xdump_eighth dump centreb legeighth vss sg13_hv_nmos w=1u l=0.6u  ; dump switch
 
 * wire loads
 xwire_in in vss cparasitic c=20f
 xwire_sum sum vss cparasitic c=10f
 xwire_out out vss cparasitic c=10f
 xwire_ib ib vss cparasitic c=5f
+xwire_dump dump vss cparasitic c=10f
 .ends nmirror

@@ -29,7 +29,7 @@ xcoarse vss vdd_logic vsw ct vrefn c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c1
 xconverter vdd vss vrefp x follower ib_vi vi_amp
 xreplica x vrefn vss replica
 xsource vdd follower top sink_in mirror_cascode vss pmirror
-xsink vss sink_in ib trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 centre_on ib_nm nmirror
+xsink vss sink_in ib trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 centre_on trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 centre_off vsw ib_nm nmirror
 
 * Interpolator
 xinterp ib t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 top vss interp

@@ -99,8 +99,9 @@ from a second review, and each was checked against the design as built.
      - RESET_N must be released at least 50 us after every one of VDD,
        VDD_LOGIC, VREFP, VREFN and IBIAS is within range. The port table of
        the datasheet states this.
-     - A run with VREFP arriving last is not built yet and is listed in the
-       pending list.
+     - residual with VREFP arriving 40 us after the other inputs and
+       RESET_N released 50 us after it, the project's own row
+       late_reference_residual (within 10 nA) at the typical corner.
 
 CPU time
 --------
