@@ -106,17 +106,24 @@ from a second review, and each was checked against the design as built.
 CPU time
 --------
 
-The CPU times below are from the runs named beside each figure. They replace
-the plan's estimate.
+The times below come from the CI run of 2026-12-25 (`signoff run
+signoff/tintap.toml` on a clean clone, schematic). Each ngspice run uses one
+thread, and CI keeps all 8 cores busy, so the wall time of one run, taken
+from its deck and log timestamps, stands for its CPU time. They replace the
+plan's estimate.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - CPU time
+     - Time
    * - dac bench, slow_cold, one run
-     - not measured yet
+     - 563 s, about 9.4 core-minutes (tt 568 s, fast_hot 541 s)
    * - residual bench, one seed, slow_cold
-     - not measured yet
-   * - CI wall time on 8 cores
-     - not measured yet
+     - 289 s, about 4.8 core-minutes (the 60 seeds take 234 to 307 s each,
+       273 core-minutes in all)
+   * - all specification rows
+     - 307 core-minutes, 2496 s of wall time
+   * - CI wall time on 8 cores, from an empty HOME
+     - 43 minutes, over the 30-minute aim; the 60 residual seeds alone
+       fill 34 minutes of 8 cores

@@ -24,7 +24,33 @@ The analog core uses sg13_hv devices on VDD (2.7 to 3.6 V), and the control logi
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from one run: `signoff run signoff/tintap.toml` in CI on a clean clone on 2026-12-25, on the schematic (transistor netlists with estimated wire loads, no layout extracted). Each row gives the worst value over the corners run, with the range beside it.
+
+| Row | Figure | Range over runs | Limit | Where the worst occurs |
+|---|---|---|---|---|
+| function_typical, end-point error at sampled codes | −0.029 LSB | −0.029 to 0.000 LSB, 9 codes | ±1 LSB | tt |
+| function, end-point error | −0.029 LSB | −0.029 to 0.011 LSB, 26 values over 3 corners | ±1 LSB | tt |
+| residual, after calibration | −2.81 nA | −2.81 to 2.18 nA, 180 values | ±10 nA | slow_cold, sample 17 |
+| residual_stretch | −2.81 nA | same run | ±4 nA (stretch) | slow_cold, sample 17 |
+| boundary_dnl_bottom, codes 31/32 | −0.021 LSB | −0.021 to −0.004 LSB | ±0.5 LSB | fast_hot |
+| boundary_dnl_middle, codes 511/512 | −0.006 LSB | −0.006 to 0.002 LSB | ±0.5 LSB | fast_hot |
+| boundary_dnl_top, codes 991/992 | 0.006 LSB | 0.001 to 0.006 LSB | ±0.5 LSB | tt |
+| seed_boundary_dnl, per mismatch seed (project row) | −0.175 LSB | −0.175 to 0.153 LSB, 180 values | ±0.5 LSB | fast_hot, sample 16 |
+| calibration, reset release to CAL_DONE | 77.5 cycles | 77.4 to 77.5 cycles | ≤ 100 cycles | tt |
+| settling, full-scale step | 1.60 us | 1.21 to 1.60 us | ≤ 5 us | fast_hot |
+| supply_current, VDD at mid-scale with load | 39.5 uA | one run | ≤ 80 uA | tt, 3.3 V |
+| buffer_phase_margin, inputs 0.3, 0.8, 1.3 V | 70.9° | 70.9 to 81.1° | ≥ 55° | fast_hot |
+| vi_phase_margin | 65.6° | 65.6 to 76.5° | ≥ 55° | fast_hot |
+| rail_phase_margin | 71.4° | 71.4 to 72.8° | ≥ 55° | fast_hot; slow_cold runs at VDD = 3.6 V, where the rail regulates |
+| startup, interpolator current after a 10 us VDD ramp | 20.9 us | 14.9 to 20.9 us | ≤ 50 us | slow_cold |
+| gate_stress, largest gate-source or gate-drain voltage (project row) | 3.270 V | 1.32 to 3.27 V, 15 values | ≤ 3.3 V | fast_hot |
+| late_reference_residual, VREFP 40 us late (project row) | −2.09 nA | −2.09 to −1.93 nA | ±10 nA | tt |
+
+The stress bench's operating point converged only through ngspice's transient fallback, as the sign-off report notes, so a node may start that run unsettled. The model rows (inl, monotonic, model_agreement) and the logic and flow rows are not measured yet; `signoff/pending` lists them.
+
+![Transfer curve at sampled codes](doc/transfer.png)
+
+The plot shows VOUT and its end-point error at the sampled codes, from the dac bench at tt in the same CI run, schematic.
 
 ## Ports
 
