@@ -1,15 +1,23 @@
 Switch rail loop gain
-* The rail regulates only above about 3.2 V. Where the corner's supply is
-* below 3.0 V the rail is in dropout with no loop, so this bench runs at 3.6 V.
-.param rail_vdd = {vdd < 3.0 ? 3.6 : vdd}
+* The rail regulates from its dropout point up to 3.6 V. The deck finds the
+* dropout point, then opens the loop just above it, at 3.3 V and at 3.6 V,
+* whatever the corner's own supply (rail_top_v uses {vdd} only to bound it).
+.param rail_top_v = {max(vdd, 3.6)}
 
-* supplies and bias
-vsupply vdd 0 {rail_vdd}
+* supplies
+vsupply vdd 0 {rail_top_v}
 vlogic vdd_logic 0 {vdd_logic}
-ireference 0 biasgate 1u
-rreference biasgate 0 10meg
-xbiasdiode biasgate biasgate 0 0 sg13_hv_nmos w=2u l=2u
-xbiasout ib biasgate 0 0 sg13_hv_nmos w=2u l=2u
+
+* feed the bias block
+ireference 0 ibias 1u
+rreference ibias 0 10meg
+xbias vdd 0 ibias ib_vi ib_buf ib_rail ib_cmp ib_nm vcas bias
+
+* load the unused bias outputs
+xspare_vi ib_vi ib_vi vdd vdd sg13_hv_pmos w=4u l=8u
+xspare_buf ib_buf ib_buf vdd vdd sg13_hv_pmos w=4u l=8u
+xspare_cmp ib_cmp ib_cmp vdd vdd sg13_hv_pmos w=4u l=8u
+xspare_nm ib_nm ib_nm 0 0 sg13_hv_nmos w=2u l=8u
 
 * reference through source impedance, AC drive here
 vreference source 0 dc 1.3 ac 1
@@ -17,11 +25,10 @@ rreference_series source vrefp 100
 creference vrefp 0 100p
 
 * regulator
-xrail vdd 0 vrefp ib vsw switch_rail
+xrail vdd 0 vrefp ib_rail vsw switch_rail
 
 * load with 8 real level shifters and tgates
-* The 67 other level shifters, their tgates and the comparator latch stand as
-* one cparasitic of 0.5 pF on the rail. Four inputs sit high and four low.
+* Four inputs sit high and four low.
 vtap tap 0 0.8
 xshift1 vdd_logic sel1 selb1 vdd_logic vsw 0 level_shifter
 xshift2 vdd_logic sel2 selb2 vdd_logic vsw 0 level_shifter
@@ -39,32 +46,96 @@ xswitch5 tap common sel5 selb5 vsw 0 tgate
 xswitch6 tap common sel6 selb6 vsw 0 tgate
 xswitch7 tap common sel7 selb7 vsw 0 tgate
 xswitch8 tap common sel8 selb8 vsw 0 tgate
-xrest vsw 0 cparasitic c=0.5p
-xwrail vsw 0 cparasitic c=50f
+
+* lump the rest of the product's rail load
+* The product has 74 level shifters (10 in the core, 32 in each multiplexer)
+* and 65 tgates. Each shifter loads VSW with 37 fF (its 30 fF output capacitor
+* through the conducting PMOS), each tgate with 3.5 fF, the idle comparator
+* with 63 fF, the sink's dump node with 30 fF, and the core's wire with
+* 200 fF: 66 x 37 + 57 x 3.5 + 63 + 30 + 200 fF = 2.93 pF.
+xrest vsw 0 cparasitic c=2.93p
+
+* start the divider near its regulated state
+* Without this the first Newton step finds a singular matrix at a divider tap.
+.nodeset v(vsw)=2.86 v(xrail.hold)=2.34 v(xrail.cascode)=2.08 v(xrail.fb)=1.3 v(xrail.gate)=2.6
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
 
+* open the loop at the top of the range
 * The loop is internal to the cell, so it is found from the reference drive.
-* With a differential error amplifier, T = v(fb)/(v(vrefp) - v(fb)) exactly,
-* and nothing is opened at DC.
+* With a differential error amplifier, T = v(fb)/(v(vrefp) - v(fb)); a scratch
+* copy with a voltage probe at the amplifier input agreed within 1 degree.
 op
-print v(vsw) v(xrail.gate) v(ib)
-let supply = v(vdd)
-set supply_text = "$&supply"
-echo "rail loop at VDD = $supply_text"
+let supply_top = v(vdd)
+let rail_top = v(vsw)
+set supply_top_text = "$&supply_top"
+set rail_top_text = "$&rail_top"
 ac dec 20 1 100meg
 let loop = v(xrail.fb)/(v(vrefp)-v(xrail.fb))
 let gain_db = vdb(loop)
 let margin = 180+cph(loop)*180/pi
-meas ac unity when gain_db=0 fall=1
-meas ac phase_margin find margin at=unity
-let dc_gain = gain_db[0]
-echo "rail_dc_gain_db = $&dc_gain"
-echo "rail_vdd_v = $supply_text"
-echo "unity_gain_hz = $&unity"
-echo "phase_margin_deg = $&phase_margin"
+meas ac unity_top when gain_db=0 fall=1
+meas ac margin_top find margin at=unity_top
+let gain_top = gain_db[0]
+echo "rail_vdd_v = $supply_top_text"
+echo "rail_vsw_v = $rail_top_text"
+echo "rail_dc_gain_db = $&gain_top"
+echo "unity_gain_hz = $&unity_top"
+echo "phase_margin_deg = $&margin_top"
+
+* find the dropout point
+* It is the lowest supply where VSW comes within 2 mV of its value at the top.
+dc vsupply 2.7 3.6 0.005
+let top = v(vsw)[length(v(vsw))-1]
+let margin_to_top = v(vsw) - top + 2m
+meas dc dropout_v when margin_to_top=0 rise=1
+let low_supply = dropout_v + 0.02
+set low_text = "$&low_supply"
+echo "rail_dropout_vdd_v = $&dropout_v"
+
+* open the loop at 3.3 V
+alter vsupply dc = 3.3
+op
+let supply_mid = v(vdd)
+let rail_mid = v(vsw)
+set supply_mid_text = "$&supply_mid"
+set rail_mid_text = "$&rail_mid"
+ac dec 20 1 100meg
+let loop = v(xrail.fb)/(v(vrefp)-v(xrail.fb))
+let gain_db = vdb(loop)
+let margin = 180+cph(loop)*180/pi
+meas ac unity_mid when gain_db=0 fall=1
+meas ac margin_mid find margin at=unity_mid
+let gain_mid = gain_db[0]
+echo "rail_vdd_v = $supply_mid_text"
+echo "rail_vsw_v = $rail_mid_text"
+echo "rail_dc_gain_db = $&gain_mid"
+echo "unity_gain_hz = $&unity_mid"
+echo "phase_margin_deg = $&margin_mid"
+
+* open the loop just above dropout
+alter vsupply dc = $low_text
+op
+let supply_low = v(vdd)
+let rail_low = v(vsw)
+set supply_low_text = "$&supply_low"
+set rail_low_text = "$&rail_low"
+ac dec 20 1 100meg
+let loop = v(xrail.fb)/(v(vrefp)-v(xrail.fb))
+let gain_db = vdb(loop)
+let margin = 180+cph(loop)*180/pi
+meas ac unity_low when gain_db=0 fall=1
+meas ac margin_low find margin at=unity_low
+let gain_low = gain_db[0]
+echo "rail_vdd_v = $supply_low_text"
+echo "rail_vsw_v = $rail_low_text"
+echo "rail_dc_gain_db = $&gain_low"
+echo "unity_gain_hz = $&unity_low"
+echo "phase_margin_deg = $&margin_low"
+
+rusage time
 .endc
 .end

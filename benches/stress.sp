@@ -1,12 +1,20 @@
-Gate stress while switching
-* supplies and bias
-vsupply vdd 0 {vdd}
+Gate stress over power-up, calibration and normal operation
+* Every process corner runs at VDD = 3.6 V, where the switch rail regulates
+* and the gates see most, whatever the corner's own supply (the top of the
+* supply range is never below the corner's vdd).
+.param stress_vdd = {max(vdd, 3.6)}
+
+* ramp the supply from zero
+* The operating point is then taken with every device off, so it needs
+* no fallback, and the ramp itself is the power-up case.
+vsupply vdd 0 pwl(0 0 10u {stress_vdd})
 vlogic vdd_logic 0 {vdd_logic}
-ireference 0 biasgate 1u
-rreference biasgate 0 10meg
-xbiasdiode biasgate biasgate 0 0 sg13_hv_nmos w=2u l=2u
-xbiasrail ibrail biasgate 0 0 sg13_hv_nmos w=2u l=2u
-xbiasbuffer ibbuffer biasgate 0 0 sg13_hv_nmos w=2u l=2u
+
+* feed the bias block
+ireference 0 ibias 1u
+rreference ibias 0 10meg
+xbias vdd 0 ibias ib_vi ib_buf ib_rail ib_cmp ib_nm vcas bias
+xconverter_input ib_vi ib_vi vdd vdd sg13_hv_pmos w=4u l=8u  ; loads the converter's bias output
 
 * reference through source impedance
 vreference refsource 0 1.3
@@ -14,10 +22,13 @@ rreference_series refsource vrefp 100
 creference vrefp 0 100p
 
 * switch rail
-xrail vdd 0 vrefp ibrail vsw switch_rail
-xrest vsw 0 cparasitic c=0.5p  ; other level shifters on the rail
+xrail vdd 0 vrefp ib_rail vsw switch_rail
+* lump the rest of the product's rail load
+* The 64 other level shifters (37 fF each on VSW), 64 other tgates (3.5 fF)
+* and the core's 200 fF of wire: 2.79 pF.
+xrest vsw 0 cparasitic c=2.79p
 
-* level shifter and tgate, toggled from logic
+* tap switch toggled from logic
 vtoggle toggle 0 pulse(0 {vdd_logic} 0.5u 5n 5n 1u 2u)
 rtoggle toggle shift_in 1k
 xshift shift_in select selectb vdd_logic vsw 0 level_shifter
@@ -30,39 +41,108 @@ ccommon common 0 0.2p
 * buffer slewing full scale
 vstep stepsource 0 pulse(0.3 1.3 1u 5n 5n 3u 6u)
 rstep stepsource buffer_in 1k
-xbuffer vdd 0 buffer_in buffer_out buffer_out ibbuffer buffer
+xbuffer vdd 0 buffer_in buffer_out buffer_out ib_buf buffer
 cload buffer_out 0 10p
 rload buffer_out 0 100k
 
-* comparator latch, auto-zeroed and deciding every 2 us
-xbiascomparator ibcomparator biasgate 0 0 sg13_hv_nmos w=2u l=2u
+* sink with its trim switches
+* Trim code 10000 as after reset; trim0 toggles during calibration and the
+* centring leg turns on with calibration done at 17 us.
+xsource sink_in ib_vi vdd vdd sg13_hv_pmos w=2u l=8u  ; 0.5 uA as from the source mirror
+vsink_out mirror_out 0 0.8
+xsink 0 sink_in mirror_out trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 centre_on trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 centre_off vsw ib_nm nmirror
+vtrim0 trim0_source 0 pwl(0 0 12u 0 12.005u {vdd_logic} 14u {vdd_logic} 14.005u 0 16u 0 16.005u {vdd_logic})
+rtrim0 trim0_source trim0_in 1k
+vcentre centre_source 0 pwl(0 0 17.5u 0 17.505u {vdd_logic})
+rcentre centre_source centre_in 1k
+xshift_trim0 trim0_in trim_on0 trim_off0 vdd_logic vsw 0 level_shifter
+xshift_trim1 0 trim_on1 trim_off1 vdd_logic vsw 0 level_shifter
+xshift_trim2 0 trim_on2 trim_off2 vdd_logic vsw 0 level_shifter
+xshift_trim3 0 trim_on3 trim_off3 vdd_logic vsw 0 level_shifter
+xshift_trim4 vdd_logic trim_on4 trim_off4 vdd_logic vsw 0 level_shifter
+xshift_centre centre_in centre_on centre_off vdd_logic vsw 0 level_shifter
+
+* comparator, off in reset, three decisions, then off again
 vcompare_inn inn 0 0.8
 vcompare_inp inp_source 0 pulse(0.795 0.805 0 5n 5n 2u 4u)
 rcompare_inp inp_source inp 8k
-venable enable_in 0 {vdd_logic}
-vzero zero_source 0 pulse(0 {vdd_logic} 0.2u 5n 5n 0.5u 2u)
+venable enable_source 0 pwl(0 0 11u 0 11.005u {vdd_logic} 17u {vdd_logic} 17.005u 0)
+renable enable_source enable_in 1k
+vzero zero_source 0 pwl(0 0 11.2u 0 11.205u {vdd_logic} 11.7u {vdd_logic} 11.705u 0 13.2u 0 13.205u {vdd_logic} 13.7u {vdd_logic} 13.705u 0 15.2u 0 15.205u {vdd_logic} 15.7u {vdd_logic} 15.705u 0)
 rzero zero_source zero_in 1k
-vlatch latch_source 0 pulse(0 {vdd_logic} 1.2u 5n 5n 0.6u 2u)
+vlatch latch_source 0 pwl(0 0 12.2u 0 12.205u {vdd_logic} 12.8u {vdd_logic} 12.805u 0 14.2u 0 14.205u {vdd_logic} 14.8u {vdd_logic} 14.805u 0 16.2u 0 16.205u {vdd_logic} 16.8u {vdd_logic} 16.805u 0)
 rlatch latch_source latch_in 1k
 xshift_enable enable_in en enb vdd_logic vsw 0 level_shifter
 xshift_zero zero_in az azb vdd_logic vsw 0 level_shifter
 xshift_latch latch_in latch latchb vdd_logic vsw 0 level_shifter
-xcomparator vdd vsw vdd_logic 0 inp inn en enb az azb latch latchb compare_out ibcomparator comparator
+xcomparator vdd vsw vdd_logic 0 inp inn en enb az azb latch latchb compare_out ib_cmp comparator
 
 .option method=gear reltol=1e-4
 
 .control
 set num_threads=1
-echo "stress transient, 7 us"
-tran 2n 7u
-let supply = v(vdd)[0]
-echo "supply at $&supply V"
+echo "stress transient: 10 us ramp to 3.6 V, calibration to 17 us, then normal operation to 21 us"
+tran 2n 21u
+rusage time
+
+* report the rail
+let supply = vecmax(v(vdd))
+echo "stress_vdd_v = $&supply"
+meas tran rail_ramp_max_v max v(vsw) from=0 to=11u
+meas tran rail_max_v max v(vsw) from=0 to=21u
+meas tran rail_min_v min v(vsw) from=11u to=21u
+meas tran rail_vsw_v avg v(vsw) from=20u to=21u
 
 * Each entry is a gate against a source or drain of one device; the worst
-* over time and over the list is the block's figure.
+* over time and over the list is the group's figure.
 echo "level_shifter"
 let worst = 0
-foreach pair v(shift_in) v(shift_in)-v(vdd_logic) v(shift_in)-v(xshift.inb) v(shift_in)-v(selectb) v(xshift.inb) v(xshift.inb)-v(select) v(selectb)-v(vsw) v(selectb)-v(select) v(select)-v(vsw) v(select)-v(selectb)
+foreach pair v(shift_in) v(shift_in)-v(selectb) v(xshift.inb) v(xshift.inb)-v(select) v(selectb)-v(vsw) v(selectb)-v(select) v(select)-v(vsw) v(select)-v(selectb)
+  let term = vecmax(abs($pair))
+  echo "$pair $&term"
+  let worst = (worst+term+abs(worst-term))/2
+end
+foreach pair v(enable_in) v(enable_in)-v(enb) v(xshift_enable.inb) v(xshift_enable.inb)-v(en) v(enb)-v(vsw) v(enb)-v(en) v(en)-v(vsw) v(en)-v(enb)
+  let term = vecmax(abs($pair))
+  echo "$pair $&term"
+  let worst = (worst+term+abs(worst-term))/2
+end
+foreach pair v(zero_in) v(zero_in)-v(azb) v(xshift_zero.inb) v(xshift_zero.inb)-v(az) v(azb)-v(vsw) v(azb)-v(az) v(az)-v(vsw) v(az)-v(azb)
+  let term = vecmax(abs($pair))
+  echo "$pair $&term"
+  let worst = (worst+term+abs(worst-term))/2
+end
+foreach pair v(latch_in) v(latch_in)-v(latchb) v(xshift_latch.inb) v(xshift_latch.inb)-v(latch) v(latchb)-v(vsw) v(latchb)-v(latch) v(latch)-v(vsw) v(latch)-v(latchb)
+  let term = vecmax(abs($pair))
+  echo "$pair $&term"
+  let worst = (worst+term+abs(worst-term))/2
+end
+foreach pair v(trim0_in) v(trim0_in)-v(trim_off0) v(xshift_trim0.inb) v(xshift_trim0.inb)-v(trim_on0) v(trim_off0)-v(vsw) v(trim_off0)-v(trim_on0) v(trim_on0)-v(vsw) v(trim_on0)-v(trim_off0)
+  let term = vecmax(abs($pair))
+  echo "$pair $&term"
+  let worst = (worst+term+abs(worst-term))/2
+end
+foreach pair -v(trim_off1) v(xshift_trim1.inb) v(xshift_trim1.inb)-v(trim_on1) v(trim_off1)-v(vsw) v(trim_off1)-v(trim_on1) v(trim_on1)-v(vsw) v(trim_on1)-v(trim_off1)
+  let term = vecmax(abs($pair))
+  echo "$pair $&term"
+  let worst = (worst+term+abs(worst-term))/2
+end
+foreach pair -v(trim_off2) v(xshift_trim2.inb) v(xshift_trim2.inb)-v(trim_on2) v(trim_off2)-v(vsw) v(trim_off2)-v(trim_on2) v(trim_on2)-v(vsw) v(trim_on2)-v(trim_off2)
+  let term = vecmax(abs($pair))
+  echo "$pair $&term"
+  let worst = (worst+term+abs(worst-term))/2
+end
+foreach pair -v(trim_off3) v(xshift_trim3.inb) v(xshift_trim3.inb)-v(trim_on3) v(trim_off3)-v(vsw) v(trim_off3)-v(trim_on3) v(trim_on3)-v(vsw) v(trim_on3)-v(trim_off3)
+  let term = vecmax(abs($pair))
+  echo "$pair $&term"
+  let worst = (worst+term+abs(worst-term))/2
+end
+foreach pair v(vdd_logic) v(vdd_logic)-v(trim_off4) v(xshift_trim4.inb) v(xshift_trim4.inb)-v(trim_on4) v(trim_off4)-v(vsw) v(trim_off4)-v(trim_on4) v(trim_on4)-v(vsw) v(trim_on4)-v(trim_off4)
+  let term = vecmax(abs($pair))
+  echo "$pair $&term"
+  let worst = (worst+term+abs(worst-term))/2
+end
+foreach pair v(centre_in) v(centre_in)-v(centre_off) v(xshift_centre.inb) v(xshift_centre.inb)-v(centre_on) v(centre_off)-v(vsw) v(centre_off)-v(centre_on) v(centre_on)-v(vsw) v(centre_on)-v(centre_off)
   let term = vecmax(abs($pair))
   echo "$pair $&term"
   let worst = (worst+term+abs(worst-term))/2
@@ -71,7 +151,40 @@ echo "max_gate_v = $&worst"
 
 echo "tgate"
 let worst = 0
-foreach pair v(select)-v(tap) v(select)-v(common) v(selectb)-v(tap) v(selectb)-v(common)
+foreach pair v(select)-v(common) v(select)-v(tap) v(selectb)-v(common) v(selectb)-v(tap)
+  let term = vecmax(abs($pair))
+  echo "$pair $&term"
+  let worst = (worst+term+abs(worst-term))/2
+end
+echo "max_gate_v = $&worst"
+
+echo "comparator"
+let worst = 0
+foreach pair v(xcomparator.pbias)-v(vdd) v(enb)-v(ib_cmp) v(enb)-v(xcomparator.pbias) v(xcomparator.pbias)-v(xcomparator.tail) v(inp)-v(xcomparator.tail) v(inp)-v(xcomparator.preamp_n) v(inn)-v(xcomparator.tail) v(inn)-v(xcomparator.preamp_p) v(az)-v(xcomparator.tail) v(az)-v(xcomparator.sample_p) v(azb)-v(xcomparator.tail) v(azb)-v(xcomparator.sample_p) v(az)-v(xcomparator.sample_n) v(azb)-v(xcomparator.sample_n) v(latch) v(latch)-v(xcomparator.latch_tail)
+  let term = vecmax(abs($pair))
+  echo "$pair $&term"
+  let worst = (worst+term+abs(worst-term))/2
+end
+foreach pair v(xcomparator.sample_p)-v(xcomparator.latch_tail) v(xcomparator.sample_p)-v(xcomparator.stage_n) v(xcomparator.sample_n)-v(xcomparator.latch_tail) v(xcomparator.sample_n)-v(xcomparator.stage_p) v(xcomparator.decide_p)-v(xcomparator.stage_n) v(xcomparator.decide_p)-v(xcomparator.decide_n) v(xcomparator.decide_n)-v(xcomparator.stage_p) v(xcomparator.decide_n)-v(xcomparator.decide_p) v(xcomparator.decide_p)-v(vsw) v(xcomparator.decide_n)-v(vsw) v(latch)-v(vsw) v(latch)-v(xcomparator.decide_n) v(latch)-v(xcomparator.decide_p) v(latch)-v(xcomparator.stage_n) v(latch)-v(xcomparator.stage_p) v(xcomparator.decide_n) v(xcomparator.decide_n)-v(xcomparator.set)
+  let term = vecmax(abs($pair))
+  echo "$pair $&term"
+  let worst = (worst+term+abs(worst-term))/2
+end
+foreach pair v(xcomparator.decide_p) v(xcomparator.decide_p)-v(xcomparator.reset) v(xcomparator.reset) v(xcomparator.reset)-v(xcomparator.hold_p) v(xcomparator.hold_n) v(xcomparator.hold_n)-v(xcomparator.hold_p) v(xcomparator.hold_n)-v(xcomparator.hold_pm) v(xcomparator.reset)-v(vsw) v(xcomparator.reset)-v(xcomparator.hold_pm) v(xcomparator.set) v(xcomparator.set)-v(xcomparator.hold_n) v(xcomparator.hold_p) v(xcomparator.hold_p)-v(xcomparator.hold_n) v(xcomparator.hold_p)-v(xcomparator.hold_nm) v(xcomparator.set)-v(vsw) v(xcomparator.set)-v(xcomparator.hold_nm) v(enb) v(enb)-v(xcomparator.hold_p) v(xcomparator.hold_p)-v(xcomparator.shifted) v(xcomparator.hold_p)-v(vdd_logic)
+  let term = vecmax(abs($pair))
+  echo "$pair $&term"
+  let worst = (worst+term+abs(worst-term))/2
+end
+echo "max_gate_v = $&worst"
+
+echo "nmirror_switches"
+let worst = 0
+foreach pair v(trim_on4)-v(xsink.leg4) v(trim_on4)-v(xsink.sum) v(trim_off4)-v(xsink.leg4) v(trim_off4)-v(vsw) v(trim_on3)-v(xsink.leg3) v(trim_on3)-v(xsink.sum) v(trim_off3)-v(xsink.leg3) v(trim_off3)-v(vsw) v(trim_on2)-v(xsink.leg2) v(trim_on2)-v(xsink.sum) v(trim_off2)-v(xsink.leg2) v(trim_off2)-v(vsw)
+  let term = vecmax(abs($pair))
+  echo "$pair $&term"
+  let worst = (worst+term+abs(worst-term))/2
+end
+foreach pair v(trim_on1)-v(xsink.leghalf) v(trim_on1)-v(xsink.sum) v(trim_off1)-v(xsink.leghalf) v(trim_off1)-v(vsw) v(trim_on0)-v(xsink.legquarter) v(trim_on0)-v(xsink.sum) v(trim_off0)-v(xsink.legquarter) v(trim_off0)-v(vsw) v(centre_on)-v(xsink.legeighth) v(centre_on)-v(xsink.sum) v(centre_off)-v(xsink.legeighth) v(centre_off)-v(vsw)
   let term = vecmax(abs($pair))
   echo "$pair $&term"
   let worst = (worst+term+abs(worst-term))/2
@@ -80,16 +193,7 @@ echo "max_gate_v = $&worst"
 
 echo "buffer"
 let worst = 0
-foreach pair v(ibbuffer)-v(vdd) v(ibbuffer)-v(xbuffer.tail) v(ibbuffer)-v(buffer_out) v(buffer_in)-v(xbuffer.tail) v(buffer_in)-v(xbuffer.first) v(buffer_out)-v(xbuffer.tail) v(buffer_out)-v(xbuffer.mirror) v(xbuffer.mirror) v(xbuffer.mirror)-v(xbuffer.first) v(xbuffer.first) v(xbuffer.first)-v(buffer_out)
-  let term = vecmax(abs($pair))
-  echo "$pair $&term"
-  let worst = (worst+term+abs(worst-term))/2
-end
-echo "max_gate_v = $&worst"
-
-echo "comparator latch"
-let worst = 0
-foreach pair v(latch) v(latch)-v(xcomparator.latch_tail) v(latch)-v(vsw) v(latch)-v(xcomparator.decide_n) v(latch)-v(xcomparator.decide_p) v(latch)-v(xcomparator.stage_n) v(latch)-v(xcomparator.stage_p) v(xcomparator.sample_p)-v(xcomparator.stage_n) v(xcomparator.sample_p)-v(xcomparator.latch_tail) v(xcomparator.sample_n)-v(xcomparator.stage_p) v(xcomparator.sample_n)-v(xcomparator.latch_tail) v(xcomparator.decide_p)-v(xcomparator.decide_n) v(xcomparator.decide_p)-v(xcomparator.stage_n) v(xcomparator.decide_n)-v(xcomparator.stage_p) v(xcomparator.decide_p)-v(vsw) v(xcomparator.decide_n)-v(vsw)
+foreach pair v(ib_buf)-v(vdd) v(ib_buf)-v(xbuffer.tail) v(ib_buf)-v(buffer_out) v(buffer_in)-v(xbuffer.tail) v(buffer_in)-v(xbuffer.first) v(buffer_out)-v(xbuffer.tail) v(buffer_out)-v(xbuffer.mirror) v(xbuffer.mirror) v(xbuffer.mirror)-v(xbuffer.first) v(xbuffer.first) v(xbuffer.first)-v(buffer_out)
   let term = vecmax(abs($pair))
   echo "$pair $&term"
   let worst = (worst+term+abs(worst-term))/2
@@ -98,17 +202,11 @@ echo "max_gate_v = $&worst"
 
 echo "switch_rail"
 let worst = 0
-foreach pair v(xrail.gate)-v(vdd) v(xrail.gate)-v(vsw) v(vrefp)-v(ibrail) v(vrefp)-v(xrail.gate) v(xrail.fb)-v(ibrail) v(xrail.fb)-v(xrail.mirror) v(xrail.mirror)-v(vdd) v(xrail.mirror)-v(xrail.gate)
+foreach pair v(xrail.gate)-v(vdd) v(xrail.gate)-v(vsw) v(vrefp)-v(ib_rail) v(vrefp)-v(xrail.cref) v(xrail.fb)-v(ib_rail) v(xrail.fb)-v(xrail.cfb) v(xrail.cascode)-v(xrail.cref) v(xrail.cascode)-v(xrail.gate) v(xrail.cascode)-v(xrail.cfb) v(xrail.cascode)-v(xrail.mirror) v(xrail.hold)-v(xrail.gate) v(xrail.hold)-v(vdd) v(vrefp)-v(xrail.gate) v(xrail.mirror)-v(vdd) v(xrail.mirror)-v(xrail.gate)
   let term = vecmax(abs($pair))
   echo "$pair $&term"
   let worst = (worst+term+abs(worst-term))/2
 end
 echo "max_gate_v = $&worst"
-
-* report rail behaviour
-let rail_low = vecmin(v(vsw))
-let rail_high = vecmax(v(vsw))
-echo "rail_min_v = $&rail_low"
-echo "rail_max_v = $&rail_high"
 .endc
 .end

@@ -119,10 +119,4 @@ xeighth_8 legeighth in eighth_7 vss sg13_hv_nmos w=8u l=32u  ; unit
 xswitch_eighth sum centre legeighth vss sg13_hv_nmos w=1u l=0.6u  ; steering switch
 xdump_eighth dump centreb legeighth vss sg13_hv_nmos w=1u l=0.6u  ; dump switch
 
-* wire loads
-xwire_in in vss cparasitic c=20f
-xwire_sum sum vss cparasitic c=10f
-xwire_out out vss cparasitic c=10f
-xwire_ib ib vss cparasitic c=5f
-xwire_dump dump vss cparasitic c=10f
 .ends nmirror
