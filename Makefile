@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DAC_RUN := build/signoff/tintap.sim.dac/spec/dac/tt
 
-.PHONY: all dac test pytest signoff rtl netlists layout venv clean
+.PHONY: all dac test pytest signoff rtl netlists layout rules picture crossings finds venv clean
 
 all: dac
 
@@ -25,13 +25,21 @@ build/rtl/tintap_ctrl.vvp: rtl/tintap_ctrl.sv
 # Draw the core and mark its resistors for extraction
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_CELLS := interp replica pmirror nmirror
-layout:
+layout: venv
 	rm -rf build/layout
 	mkdir -p build/layout/magic
 	cd build/layout/magic && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/layout/core.tcl </dev/null
 	for cell in $(LAYOUT_CELLS); do \
 		python3 layout/mark_resistors.py build/layout/magic/$$cell.gds build/layout/$$cell.gds || exit 1; \
 	done
+
+# Draw the picture of the core for the README
+picture: layout
+	python3 scripts/plot_layout.py build/layout doc/core_layout.png
+
+# Measure LU.b and the wide-metal spacing on the drawn cells
+rules: venv
+	python3 layout/check_rules.py $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # Type out the regular netlists
 netlists:
@@ -42,13 +50,25 @@ dac: venv rtl
 	signoff sim signoff/tintap.toml dac --corner tt
 	python3 scripts/plot_transfer.py $(DAC_RUN)/transfer.csv doc/transfer.png
 
+# Run each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_hot,ff_wcs_cold,sf_cold_high,fs_cold_low
+CROSSING_BENCHES := stress rail_loop buffer_loop vi_loop startup residual
+JOBS ?= 2
+crossings: venv rtl layout
+	signoff sim extra/tintap_extra.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/crossings
+
+# Measure the comparator and V-to-I offsets over mismatch seeds, outside CI
+finds: venv rtl layout
+	signoff sim extra/tintap_extra.toml comparator_offset --corner tt,fast_hot --samples 8 -j $(JOBS) --out build/finds/comparator
+	signoff sim extra/tintap_extra.toml vi_offset --corner tt --samples 20 -j $(JOBS) --out build/finds/vi
+
 # Run the unit tests, then every sign-off configuration
-test: pytest signoff
+test: pytest layout rules signoff
 
 pytest: venv rtl
 	python3 -m pytest -v tests
 
-signoff: venv rtl
+signoff: venv rtl layout
 	@for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || exit 1; \

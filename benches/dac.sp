@@ -4,7 +4,8 @@ Tintap whole-circuit bench
 .include $ROOT/circuits/fine_mux.spice
 .include $ROOT/circuits/tintap_core.spice
 .include $ROOT/circuits/tintap.spice
-.option method=gear reltol=1e-4
+* Use KLU, since each resistor body of the extracted replica is a floating net
+.option method=gear reltol=1e-4 klu
 
 * Supplies
 * Power up in 2 us, since the whole circuit has no reliable operating point

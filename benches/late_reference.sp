@@ -2,7 +2,8 @@ Tintap late-reference calibration bench
 
 .include $ROOT/circuits/coarse_mux.spice
 .include $ROOT/circuits/tintap_core.spice
-.option method=gear reltol=1e-4
+* Use KLU, since each resistor body of the extracted replica is a floating net
+.option method=gear reltol=1e-4 klu
 
 * Delay VREFP by reference_delay, and reset with it, for the late-reference run
 .param reference_delay=0

@@ -4,6 +4,7 @@ Tintap residual bench
 .include $ROOT/circuits/fine_mux.spice
 .include $ROOT/circuits/tintap_core.spice
 .include $ROOT/circuits/tintap.spice
+* Use KLU, since each resistor body of the extracted replica is a floating net
 .option method=gear reltol=1e-4 klu
 * The comparator's storage plates float in DC while auto-zero is open
 .option rshunt=1e12

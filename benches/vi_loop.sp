@@ -65,7 +65,8 @@ rtrimb2 steer trimb2 1k
 rtrimb3 steer trimb3 1k
 rcentreb steer centreb 1k
 
-.option method=gear reltol=1e-4
+* Use KLU, since each resistor body of the extracted replica is a floating net
+.option method=gear reltol=1e-4 klu
 
 * Seed the loop
 * Without it, gmin stepping from zero stalls on the 1024 replica units.

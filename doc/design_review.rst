@@ -50,8 +50,9 @@ from a second review, and each was checked against the design as built.
      - At VDD = 3.6 V every device whose gate swings rail to rail sees more
        than the 3.3 V gate rating of the HV devices.
      - Breaks the device rating inside the supply range.
-     - switch_rail makes VSW = min(VDD, 3.1 V) for every level shifter,
-       switch gate and the comparator latch.
+     - switch_rail makes VSW = min(VDD, 2.86 V) for every level shifter,
+       switch gate and the comparator latch (2.4 x VREFP in the first
+       landing, 2.2 x VREFP since case T1).
      - stress (the project's gate_stress row, at most 3.3 V at every
        corner) and rail_loop.
    * - R5
@@ -87,9 +88,10 @@ from a second review, and each was checked against the design as built.
        and a bench that reads the phase at the last point would print a
        margin for a loop that does not exist.
      - Gives a false stability figure.
-     - rail_loop runs at VDD = 3.6 V wherever the corner's supply is below
-       3.0 V, prints the supply it used beside the margin, and fails when it
-       finds no unity-gain crossing.
+     - rail_loop finds the dropout point itself and opens the loop just
+       above it, at 3.3 V and at 3.6 V, whatever the corner's supply. It
+       prints each supply beside its margin and fails when it finds no
+       unity-gain crossing (case T5).
      - rail_loop at every corner.
    * - S3
      - Calibration starts from reset release. If RESET_N is released while a
@@ -102,6 +104,109 @@ from a second review, and each was checked against the design as built.
      - residual with VREFP arriving 40 us after the other inputs and
        RESET_N released 50 us after it, the project's own row
        late_reference_residual (within 10 nA) at the typical corner.
+
+Review of the first landing
+---------------------------
+
+The first landing was read again with its CI report, its waveforms and runs
+at crossings of the ranges. Cases T1 to T7 below were shown and fixed in
+this landing. Each figure names its run. "CI" means `signoff run` on both
+configurations in the CI run of this landing, described in the section on
+CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - VSW regulated to 2.4 x VREFP = 3.12 V. gate_stress read 3.270 V at
+       fast_hot, with 30 mV left for the rail's own offset and a reference
+       at its tolerance, and 3.309 V at a crossing of ff MOS, wcs passives,
+       -40 C and 3.6 V. During a 10 us power-up ramp to 3.6 V, VSW followed
+       VDD to 3.59 V. The comparator's bias-enable PMOS and the nmirror
+       steering and dump switches were not in the stress list, and ss was
+       never stressed at a regulated rail.
+     - Breaks the 3.3 V gate rating inside the supply range.
+     - The rail regulates to 2.2 x VREFP = 2.86 V. A cascoded error
+       amplifier with the Miller capacitor at the cascode source, a
+       follower that holds the pass gate in dropout, a start-up device and
+       a feed-forward capacitor keep VSW under its target during the ramp.
+       The comparator's idle tail is held, and its precharge devices are
+       weaker. The stress bench runs at 3.6 V at every process corner,
+       over the ramp, three decisions and normal operation, and lists
+       every device that sees VSW or VDD.
+     - stress in CI (gate_stress, aim 3.15 V) and its mismatch seeds;
+       the crossings run.
+   * - T2
+     - The 60 residual seeds took 273 of 307 core-minutes, so CI took 38
+       to 43 minutes on 8 cores and would not land on 2 cores.
+     - CI misses its time aim and may not land on a small machine.
+     - Each residual seed reads the residual in DC at trim codes 16 and 0,
+       walks the SAR on that line, and decides every trial within 8 nA of
+       the balance with the real comparator in one transient that plays
+       the logic's 12-cycle steps from the previous trial code. A decision
+       against the line replans the walk. The same transient then reads
+       taps 16, 0 and 31 with the centring leg on. The full transient
+       calibration with the logic stays in dac and late_reference.
+     - CPU table below; residual in CI.
+   * - T3
+     - The residual bench had neither the fine multiplexer nor the buffer
+       input, so IB carried about 0.33 pF instead of about 0.5 pF and the
+       sense time constant was understated.
+     - Makes the residual row optimistic.
+     - The residual bench simulates the whole circuit with the logic's
+       outputs played from sources, so IB and the taps carry the fine
+       multiplexer and the buffer input. It prints the sense time
+       constant from the impedance at IB with the run switch open.
+     - residual in CI (sense_tau_us).
+   * - T4
+     - model_agreement compares model and transistors at nominal, where
+       every boundary DNL is near zero, so a model without its mismatch
+       terms would pass.
+     - Lets a wrong model carry the INL and monotonic rows.
+     - Not built in this landing. The model and its seed-by-seed
+       comparison are listed in the pending list.
+     - model_match, pending.
+   * - T5
+     - The stress bench converged only through ngspice's transient
+       fallback, and failed outright at a crossing. rail_loop found no
+       crossing at 3.0 V, at the edge of dropout.
+     - A check that cannot run at a legal operating point.
+     - The stress bench starts from a zero supply and ramps it, so it
+       needs no operating point. rail_loop finds its own dropout point.
+       `make crossings` runs each block's shortest bench at six crossings,
+       and the supply and temperature crossings are project rows on
+       slow_cold and fast_hot.
+     - Crossings table below; the project rows in CI.
+   * - T6
+     - A crossing kept as a new corner carries every locked row without a
+       corner list with it, at about 12 core-minutes a corner.
+     - Breaks the CI budget.
+     - Supply and temperature crossings are project rows with `at` on
+       slow_cold (3.6 V) and fast_hot (2.7 V) for residual, vi_loop,
+       buffer_loop and startup. Process against passives, sf and fs stay
+       in `make crossings`.
+     - The project rows in CI; crossings table below.
+   * - T7
+     - At nominal and with capacitance-only extraction, core_boundary_dnl
+       equals the schematic's DC figure, since LVS already rejects a size
+       1% off. A dummy with both ends on one signal net is dropped by
+       netgen, so neither check sees it.
+     - A layout fault that nothing catches, and a row mistaken for
+       evidence of matching.
+     - The layout fault moves one N1 unit of the nmirror array onto the
+       diode's drain, so N0:N1 becomes 33:27, and lvs must refuse it. All
+       resistor dummies sit on VSS, so no dummy loads a signal net. The
+       matching is shown by the drawing (one unit shape and orientation,
+       dummies on every side, interp abutting the replica array, common
+       centroids) and by LVS, not by the row. vi_loop and startup
+       simulate the extracted core.
+     - lvs and the layout fault in the core configuration; core in CI.
 
 CPU time
 --------

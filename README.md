@@ -2,7 +2,7 @@
 
 Tintap is a 10-bit dual resistor-string DAC in IHP SG13G2 for the bias and stimulus-amplitude rails of a wearable biopotential chip. A 32-tap coarse string of 2 kohm rppd units sets the five MSBs. A 32-unit interpolating string spans one coarse step and sets the five LSBs. Matched current sources bias the interpolator: a cascoded PMOS mirror sources 0.5 uA into its top and a trimmed, cascoded NMOS mirror sinks it at its bottom, so the selected coarse tap carries only their difference. A V-to-I converter forces VREFP − VREFN across a 2 Mohm replica of the interpolator units, so the interpolator span tracks one coarse step over process and temperature. At start-up a calibration senses the residual current across a 1 Mohm resistor with an auto-zeroed latched comparator, and a 5-bit successive-approximation search in the control logic trims the sink. A two-stage Miller buffer drives VOUT.
 
-The analog core uses sg13_hv devices on VDD (2.7 to 3.6 V), and the control logic uses sg13g2_stdcell on VDD_LOGIC (1.2 V). Every device whose gate swings rail to rail runs from a switch rail VSW = min(VDD, 3.1 V), which keeps every gate within the 3.3 V rating of the HV devices.
+The analog core uses sg13_hv devices on VDD (2.7 to 3.6 V), and the control logic uses sg13g2_stdcell on VDD_LOGIC (1.2 V). Every device whose gate swings rail to rail runs from a switch rail VSW = min(VDD, 2.2 × VREFP), which is 2.86 V with the nominal reference and keeps every gate at least 0.15 V within the 3.3 V rating of the HV devices.
 
 ## Block diagram
 
@@ -19,7 +19,7 @@ The analog core uses sg13_hv devices on VDD (2.7 to 3.6 V), and the control logi
          │
    interp taps t0..t31 ── fine_mux (level_shifter + tgate) ── buffer ── VOUT
  VREFN ──┘
- switch_rail: VSW = min(VDD, 3.1 V)      bias: IBIAS (1 uA) into every block
+ switch_rail: VSW = min(VDD, 2.86 V)     bias: IBIAS (1 uA) into every block
 ```
 
 ## Results
@@ -86,11 +86,13 @@ CAL_DONE rises 76 cycles after reset release. The 1/8-unit centring leg then swi
 
 | Folder | Contents |
 |---|---|
-| circuits/ | One SPICE subcircuit for each block. coarse_string, coarse_mux and fine_mux are typed out by scripts/generate_netlists.py |
+| circuits/ | One SPICE subcircuit for each block. coarse_string, interp, replica, coarse_mux and fine_mux are typed out by scripts/generate_netlists.py |
+| layout/ | core.tcl, the Magic script that draws interp, replica, pmirror and nmirror, the resistor marker fix and the kit-rule check |
 | rtl/ | tintap_ctrl.sv, the control logic |
 | benches/ | ngspice benches, one for each figure |
 | measure/ | Python measurement of the whole-circuit bench |
-| signoff/ | Sign-off configuration, the copy of the locked limits and the pending list |
+| signoff/ | Sign-off configurations (tintap.toml for the whole circuit, tintap_core.toml for the drawn core), the copies of the locked limits and the pending list |
+| extra/ | A configuration for runs kept out of CI: the crossings of the ranges and the mismatch finds |
 | tests/ | Unit tests of the measurement, planted faults and test inputs |
 | doc/ | Design review, failure notes and plots |
 
@@ -103,6 +105,11 @@ Two commands do everything on a fresh machine, including the Python set-up:
 | Command | What it does |
 |---|---|
 | `make dac` | Runs the whole circuit with the logic at the typical corner and writes `doc/transfer.png` |
-| `make test` | Runs the unit tests with pytest, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | Draws the core with Magic into `build/layout/`, one GDS for each drawn cell |
+| `make rules` | Measures LU.b and the wide-metal spacing rules on the drawn cells |
+| `make picture` | Writes `doc/core_layout.png` from the drawn cells |
+| `make test` | Runs the unit tests with pytest, draws the core, measures its kit rules, then runs `signoff run` on every configuration in `signoff/` |
+| `make crossings` | Runs each block's shortest bench at the six crossings of the ranges (about 30 core-minutes, outside CI) |
+| `make finds` | Runs the comparator and V-to-I offset benches over mismatch seeds (outside CI) |
 
 CI runs `bash .ci/run`, which installs what is missing, calls `make test` and prints `signoff/pending`.
