@@ -8,6 +8,13 @@ Tintap residual bench
 .option method=gear reltol=1e-4 klu
 * The comparator's storage plates float in DC while auto-zero is open
 .option rshunt=1e12
+* Start the V-to-I loop from its working point
+* DC has a second solution with X near 0.8 V, where one folding branch of vi_amp
+* takes the whole tail current and its output stalls near 1.4 V.
+.nodeset v(xdac.xcore.x)=1.3 v(xdac.xcore.xconverter.gate)=1.9 v(xdac.xcore.follower)={vdd-1.1}
+.nodeset v(xdac.xcore.mirror_cascode)={vdd-1.2}
+.nodeset v(xdac.xcore.xconverter.xcore.tail)=2.1 v(xdac.xcore.xconverter.xcore.fold1)=0.43
+.nodeset v(xdac.xcore.xconverter.xcore.fold2)=0.43 v(xdac.xcore.sink_in)=0.55
 
 * Start the first SAR step 0.2 us into the transient
 .param first=0.2u
@@ -83,13 +90,12 @@ save v(xdac.ib) v(xdac.xcore.ct) v(comparator_out) v(vrefp) v(vrefn) v(xdac.t31)
 + v(xdac.xcore.c1) v(xdac.xcore.c15) v(xdac.xcore.c16) v(xdac.xcore.c30) v(xdac.xcore.c31)
 + @n.xdac.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] @n.xdac.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids] @n.xdac.xcore.xsense.xsense1.nr1[ibody]
 * Declare the search state before any analysis, so that it lives in the constant plot
-let near_balance = 8e-9
+let near_balance = 5e-9
 let edge = 5e-9
 let low = 0
 let high = logic_high
 let residual_middle = 0
-let residual_bottom = 0
-let slope = 0
+let step = (1.3 - 0.3) / 2e6 / 128
 let current = 0
 let verdict = vector(32) * 0 - 1
 let plan_previous = vector(5)
@@ -140,41 +146,29 @@ let next2 = 0
 let next3 = 0
 let next4 = 0
 
-* Read the residual at trim codes 16 and 0 in DC with the run switch open
+* Read the residual at trim code 16 in DC with the run switch open
 * With the run switch open the residual flows through the sense resistor, so the
 * same operating point also gives the sense node impedance.
 alter @vstep_run[pwl] = [ 0 0 1 0 ]
 alter @vstep_zero[pwl] = [ 0 $&high 1 $&high ]
-alter @vstep_trim0[pwl] = [ 0 0 1 0 ]
-alter @vstep_trim1[pwl] = [ 0 0 1 0 ]
-alter @vstep_trim2[pwl] = [ 0 0 1 0 ]
-alter @vstep_trim3[pwl] = [ 0 0 1 0 ]
 alter @vstep_trim4[pwl] = [ 0 $&high 1 $&high ]
 op
 let residual_middle = (2 * ((v(xdac.ib) - v(xdac.xcore.ct)) ge 0) - 1) * (@n.xdac.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] + @n.xdac.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids]) - @n.xdac.xcore.xsense.xsense1.nr1[ibody]
-ac dec 20 1k 100meg
+let current = residual_middle * 1e9
+echo "residual: trim code 16, $&current nA in DC"
+ac dec 10 10k 10meg
 let impedance = mag(v(xdac.ib) - v(xdac.xcore.ct))
 let corner_level = impedance[0] / sqrt(2)
 meas ac corner_hz when impedance=$&corner_level fall=1
 let tau = 1e6 / (2 * pi * corner_hz)
 echo "sense_tau_us = $&tau"
-alter @vstep_trim0[pwl] = [ 0 0 1 0 ]
-alter @vstep_trim1[pwl] = [ 0 0 1 0 ]
-alter @vstep_trim2[pwl] = [ 0 0 1 0 ]
-alter @vstep_trim3[pwl] = [ 0 0 1 0 ]
-alter @vstep_trim4[pwl] = [ 0 0 1 0 ]
-op
-let residual_bottom = (2 * ((v(xdac.ib) - v(xdac.xcore.ct)) ge 0) - 1) * (@n.xdac.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] + @n.xdac.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids]) - @n.xdac.xcore.xsense.xsense1.nr1[ibody]
-let slope = (residual_middle - residual_bottom) / 16
-let current = residual_middle * 1e9
-echo "residual: trim code 16, $&current nA in DC"
-let current = residual_bottom * 1e9
-echo "residual: trim code 0, $&current nA in DC"
 alter @vstep_run[pwl] = [ 0 $&high 1 $&high ]
 
 * Walk the SAR as the logic does, keeping a bit while the sink is below the source
-* Far from the balance the sign comes from the line through codes 0 and 16, whose
-* error is under one trim step. Trials within near_balance are decided by the real
+* Far from the balance the sign comes from code 16 and the nominal trim step of
+* I/128, whose error grows with the distance from code 16 and so never flips a
+* sign that the mismatch of the trim legs cannot. Trials within near_balance are
+* decided by the real
 * comparator in transient, stepping from the previous trial code as the logic does,
 * and a decision against the line replans the walk.
 while settled eq 0
@@ -183,7 +177,7 @@ while settled eq 0
   let planned = 0
   foreach weight 16 8 4 2 1
     let trial = code + $weight
-    let level = residual_middle + slope * (trial - 16)
+    let level = residual_middle - step * (trial - 16)
     let keep = level gt 0
     if abs(level) lt near_balance
       if verdict[trial] ge 0
@@ -304,11 +298,11 @@ while settled eq 0
   let now2 = next2
   let now3 = next3
   let now4 = next4
-  let tap_change = at + 3e-6
+  let tap_change = at + 10e-6
   let tap_change_edge = tap_change + edge
-  let tap_last = at + 6e-6
+  let tap_last = at + 16e-6
   let tap_last_edge = tap_last + edge
-  let stop = at + 9e-6
+  let stop = at + 22e-6
   alter @vstep_enable[pwl] = [ 0 $&high $&at $&high $&at_edge 0 ]
   alter @vstep_centre[pwl] = [ 0 0 $&at 0 $&at_edge $&high ]
   alter @vstep_tap16[pwl] = [ 0 $&high $&tap_change $&high $&tap_change_edge 0 ]
@@ -352,8 +346,8 @@ echo "comparator_disagreements = $&disagreements"
 * Read the residual and boundary step at taps 16, 0 and 31 with the centring leg on
 let lsb_of = (v(vrefp) - v(vrefn)) / 1024
 let fine_of = v(xdac.t31) - v(xdac.ib)
-let window_from = at + 2e-6
-let window_to = at + 3e-6
+let window_from = at + 9e-6
+let window_to = at + 10e-6
 meas tran residual_16 avg residual from=$&window_from to=$&window_to
 meas tran lsb_16 avg lsb_of from=$&window_from to=$&window_to
 meas tran fine_16 avg fine_of from=$&window_from to=$&window_to
@@ -361,14 +355,14 @@ meas tran span_16 avg v(xdac.xcore.top) from=$&window_from to=$&window_to
 meas tran ib_16 avg v(xdac.ib) from=$&window_from to=$&window_to
 meas tran c15_16 avg v(xdac.xcore.c15) from=$&window_from to=$&window_to
 meas tran c16_16 avg v(xdac.xcore.c16) from=$&window_from to=$&window_to
-let window_from = at + 5e-6
-let window_to = at + 6e-6
+let window_from = at + 15e-6
+let window_to = at + 16e-6
 meas tran residual_0 avg residual from=$&window_from to=$&window_to
 meas tran fine_0 avg fine_of from=$&window_from to=$&window_to
 meas tran base_0 avg v(vrefn) from=$&window_from to=$&window_to
 meas tran c1_0 avg v(xdac.xcore.c1) from=$&window_from to=$&window_to
-let window_from = at + 8e-6
-let window_to = at + 9e-6
+let window_from = at + 21e-6
+let window_to = at + 22e-6
 meas tran residual_31 avg residual from=$&window_from to=$&window_to
 meas tran fine_31 avg fine_of from=$&window_from to=$&window_to
 meas tran c30_31 avg v(xdac.xcore.c30) from=$&window_from to=$&window_to
@@ -398,6 +392,6 @@ echo "residual: boundary 511 to 512"
 echo "boundary_dnl_lsb = $&dnl_middle"
 echo "residual: boundary 991 to 992"
 echo "boundary_dnl_lsb = $&dnl_top"
-rusage cputime
+rusage totalcputime
 .endc
 .end
