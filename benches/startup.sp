@@ -1,6 +1,7 @@
 V-to-I start-up
 * Ramp the supply
 vdd vdd 0 pwl(0 0 10u {vdd})
+vlogic vdd_logic 0 {vdd_logic}
 
 * Feed the references
 vrefp_source refp_source 0 1.3
@@ -17,8 +18,14 @@ ribias ibias 0 10meg
 * Bias the blocks, spare sinks to vdd
 xbias vdd 0 ibias ib_vi ib_buf ib_rail ib_cmp ib_nm vcas bias
 vbuf ib_buf vdd 0
-vrail ib_rail vdd 0
 vcmp ib_cmp vdd 0
+
+* Regulate the switch rail
+xrail vdd 0 vrefp ib_rail vsw switch_rail
+* Lump the rest of the product's rail load
+* The 68 other level shifters (37 fF each on VSW), 64 tgates (3.5 fF) and
+* the core's 200 fF of wire: 2.94 pF.
+xrest vsw 0 cparasitic c=2.94p
 
 * Close the converter loop
 xvi vdd 0 vrefp x d0 ib_vi vi_amp
@@ -36,33 +43,29 @@ xw1 t32 0 cparasitic c=20f
 vmeter2 t0 tap_source 0
 vtap tap_source 0 0.8
 
-* Sink at trim 16
-xnmirror 0 o2 t0 trim0 trim1 trim2 trim3 trim4 centre trimb0 trimb1 trimb2 trimb3 trimb4 centreb steer ib_nm nmirror
-vtrim4 trim4_source 0 pwl(0 0 10u {min(vdd, 3.1)})
-rtrim4 trim4_source trim4 1k
-vtrim0 trim0 0 0
-vtrim1 trim1 0 0
-vtrim2 trim2 0 0
-vtrim3 trim3 0 0
-vcentre centre 0 0
-vtrimb4 trimb4 0 0
-* Steer the off legs to the rail
-vsteer steer_source 0 pwl(0 0 10u {min(vdd, 3.1)})
-rsteer steer_source steer 1k
-rtrimb0 steer trimb0 1k
-rtrimb1 steer trimb1 1k
-rtrimb2 steer trimb2 1k
-rtrimb3 steer trimb3 1k
-rcentreb steer centreb 1k
+* Sink at trim 16, as held in reset
+xshift_trim0 0 trim_on0 trim_off0 vdd_logic vsw 0 level_shifter
+xshift_trim1 0 trim_on1 trim_off1 vdd_logic vsw 0 level_shifter
+xshift_trim2 0 trim_on2 trim_off2 vdd_logic vsw 0 level_shifter
+xshift_trim3 0 trim_on3 trim_off3 vdd_logic vsw 0 level_shifter
+xshift_trim4 vdd_logic trim_on4 trim_off4 vdd_logic vsw 0 level_shifter
+xshift_centre 0 centre_on centre_off vdd_logic vsw 0 level_shifter
+xnmirror 0 o2 t0 trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 centre_on trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 centre_off vsw ib_nm nmirror
 
-.option method=gear reltol=1e-4
+* Use KLU, since each resistor body of the extracted replica is a floating net
+.option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
-save i(vmeter1) v(x) v(vdd) v(xvi.gate) v(d0)
+save i(vmeter1) v(x) v(vdd) v(xvi.gate) v(d0) v(vsw)
 
 * Run the ramp
 tran 20n 90u 0 50n
 echo "progress: transient done"
+
+* Report the rail
+meas tran rail_final avg v(vsw) from=89u to=90u
+meas tran rail_peak max v(vsw)
+echo "progress: switch rail $&rail_final V at the end, peak $&rail_peak V"
 
 * Report the follower gate peak
 let follower_vgs = v(xvi.gate) - v(x)

@@ -165,7 +165,12 @@ foreach pair v(xcomparator.pbias)-v(vdd) v(enb)-v(ib_cmp) v(enb)-v(xcomparator.p
   echo "$pair $&term"
   let worst = (worst+term+abs(worst-term))/2
 end
-foreach pair v(xcomparator.sample_p)-v(xcomparator.latch_tail) v(xcomparator.sample_p)-v(xcomparator.stage_n) v(xcomparator.sample_n)-v(xcomparator.latch_tail) v(xcomparator.sample_n)-v(xcomparator.stage_p) v(xcomparator.decide_p)-v(xcomparator.stage_n) v(xcomparator.decide_p)-v(xcomparator.decide_n) v(xcomparator.decide_n)-v(xcomparator.stage_p) v(xcomparator.decide_n)-v(xcomparator.decide_p) v(xcomparator.decide_p)-v(vsw) v(xcomparator.decide_n)-v(vsw) v(latch)-v(vsw) v(latch)-v(xcomparator.decide_n) v(latch)-v(xcomparator.decide_p) v(latch)-v(xcomparator.stage_n) v(latch)-v(xcomparator.stage_p) v(xcomparator.decide_n) v(xcomparator.decide_n)-v(xcomparator.set)
+foreach pair v(xcomparator.pbias)-v(xcomparator.tail2) v(vdd_logic)-v(vdd) v(vdd_logic)-v(xcomparator.tail) v(vdd_logic)-v(xcomparator.tail2) v(xcomparator.sample_p)-v(xcomparator.gain_n) v(xcomparator.sample_p)-v(xcomparator.tail2) v(xcomparator.sample_n)-v(xcomparator.gain_p) v(xcomparator.sample_n)-v(xcomparator.tail2) v(xcomparator.gain_p)-v(xcomparator.stage_n) v(xcomparator.gain_p)-v(xcomparator.latch_tail) v(xcomparator.gain_n)-v(xcomparator.stage_p) v(xcomparator.gain_n)-v(xcomparator.latch_tail)
+  let term = vecmax(abs($pair))
+  echo "$pair $&term"
+  let worst = (worst+term+abs(worst-term))/2
+end
+foreach pair v(xcomparator.decide_p)-v(xcomparator.stage_n) v(xcomparator.decide_p)-v(xcomparator.decide_n) v(xcomparator.decide_n)-v(xcomparator.stage_p) v(xcomparator.decide_n)-v(xcomparator.decide_p) v(xcomparator.decide_p)-v(vsw) v(xcomparator.decide_n)-v(vsw) v(latch)-v(vsw) v(latch)-v(xcomparator.decide_n) v(latch)-v(xcomparator.decide_p) v(latch)-v(xcomparator.stage_n) v(latch)-v(xcomparator.stage_p) v(xcomparator.decide_n) v(xcomparator.decide_n)-v(xcomparator.set)
   let term = vecmax(abs($pair))
   echo "$pair $&term"
   let worst = (worst+term+abs(worst-term))/2

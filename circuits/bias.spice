@@ -7,7 +7,7 @@ xnd ibias ibias vss vss sg13_hv_nmos w=4u l=8u  ; 1 uA, strong inversion for mir
 * Sink the block references
 xnvi ib_vi ibias vss vss sg13_hv_nmos w=4u l=8u  ; 1 uA
 xnbuf ib_buf ibias vss vss sg13_hv_nmos w=4u l=8u  ; 1 uA
-xnrail ib_rail ibias vss vss sg13_hv_nmos w=4u l=8u  ; 1 uA
+xnrail ib_rail ibias vss vss sg13_hv_nmos w=2u l=8u  ; 0.5 uA, the rail's own tail resistor carries the rest
 xncmp ib_cmp ibias vss vss sg13_hv_nmos w=4u l=8u  ; 1 uA
 
 * Source the sink reference

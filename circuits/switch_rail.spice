@@ -8,9 +8,19 @@
 xpass vsw gate vdd vdd sg13_hv_pmos w=10u l=0.5u  ; weak inversion at 1 uA, strong enough in dropout
 
 * error amplifier
-* The tail is pin ib itself, so the bias mirror output sets the tail current.
+* The tail is pin ib itself, so the bias mirror output sets part of the tail current.
 xinref cref vrefp ib vss sg13_hv_nmos w=2u l=4u  ; long, 8 um2 for offset
 xinfb cfb fb ib vss sg13_hv_nmos w=2u l=4u  ; matches its twin
+
+* carry part of the tail without IBIAS
+* The bias sink gives 0.5 uA. These resistors carry nearly as much from the
+* tail, which VREFP sets, so the amplifier holds VSW at its target before
+* IBIAS flows instead of leaving the pass device on.
+xrtail1 ib tail1 vss rppd w=0.5u l=480u  ; 5 units of 250 kohm, 0.37 uA at the 0.46 V tail, so fast_hot stays within the former draw
+xrtail2 tail1 tail2 vss rppd w=0.5u l=480u
+xrtail3 tail2 tail3 vss rppd w=0.5u l=480u
+xrtail4 tail3 tail4 vss rppd w=0.5u l=480u
+xrtail5 tail4 vss vss rppd w=0.5u l=480u
 
 * cascode both drains from a divider tap
 * The compensation current enters at cref, which does not move with VDD, so

@@ -449,7 +449,11 @@ proc mirror_draw_rows {cell rows ports} {
     foreach port $ports {
         if {![dict exists $channels_of $port]} { error "mirror: port $port of $cell has no pin" }
     }
-    set trunks [lsort $trunks]
+    # Order the ports as listed, so that each gate and its complement lie apart
+    # Alphabetical order put centre beside centreb, and their 34 fF of coupling
+    # kicked the level shifter output below ground.
+    set inner [lsort [lmap net $trunks {expr {$net in $ports ? [continue] : $net}}]]
+    set trunks [concat $ports $inner]
     set trunk_x [dict create]
     set k 0
     foreach net $trunks {
