@@ -216,6 +216,14 @@ def location(box, dbu):
     return f"({box.center().x:.2f}, {box.center().y:.2f})"
 
 
+def places(boxes, what, dbu):
+    # List the first five violations and count the rest
+    text = "".join(f"\n    {what} at {location(box, dbu)}" for box in boxes[:5])
+    if len(boxes) > 5:
+        text += f"\n    and {len(boxes) - 5} more"
+    return text
+
+
 def check(path):
     """Return the figure, count and verdict of every rule on one GDS."""
     layout, top = load(path)
@@ -236,10 +244,7 @@ def check(path):
         passed = not tie["far"]
         text = (f"largest distance {tie['distance']:.2f} um (limit {TIE_DISTANCE:g} um), "
                 f"{plural(tie['areas'], 'N+ area')}, {plural(tie['ties'], 'tie')}")
-    for box in tie["far"][:5]:
-        text += f"\n    N+ area beyond {TIE_DISTANCE:g} um at {location(box, dbu)}"
-    if len(tie["far"]) > 5:
-        text += f"\n    and {len(tie['far']) - 5} more"
+    text += places(tie["far"], f"N+ area beyond {TIE_DISTANCE:g} um", dbu)
     lines.append({"rule": "LU.b", "figure": tie["distance"], "count": tie["areas"],
                   "passed": passed, "text": f"{cell} LU.b {text}"})
 
@@ -257,10 +262,7 @@ def check(path):
         else:
             text = (f"smallest space {found['smallest']:.3f} um (limit {space:g} um), "
                     f"{plural(found['lines'], 'wide line')}")
-        for box in found["close"][:5]:
-            text += f"\n    space below {space:g} um at {location(box, dbu)}"
-        if len(found["close"]) > 5:
-            text += f"\n    and {len(found['close']) - 5} more"
+        text += places(found["close"], f"space below {space:g} um", dbu)
         lines.append({"rule": name, "figure": found["smallest"], "count": found["lines"],
                       "passed": not found["close"], "text": f"{cell} {name} {text}"})
     return lines

@@ -168,6 +168,12 @@ proc resistor_tie_ring {first last open} {
     resistor_label vss m1 [expr {$left - 0.08}] [expr {$edge - 0.08}] [expr {$left + 0.08}] [expr {$edge + 0.08}]
 }
 
+# Label a row end on Metal2
+proc resistor_end_label {net row side} {
+    lassign [resistor_row_end $row $side] x y
+    resistor_label $net m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+}
+
 # Draw the interpolator
 # One active row between two dummy rows. Tap k joins units k-1 and k, so
 # odd taps sit on bottom straps and even taps on top straps.
@@ -191,10 +197,8 @@ proc resistor_draw_interp {} {
         set x2 [expr {[resistor_column_x [expr {$tap + 1}]] - 0.94}]
         resistor_label t$tap m1 $x1 [expr {$y - 0.08}] $x2 [expr {$y + 0.08}]
     }
-    lassign [resistor_row_end 1 left] x y
-    resistor_label t0 m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    lassign [resistor_row_end 1 right] x y
-    resistor_label t32 m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    resistor_end_label t0 1 left
+    resistor_end_label t32 1 right
 
     resistor_tie_ring 0 2 bottom
     save interp
@@ -227,8 +231,7 @@ proc resistor_draw_replica {} {
     set edge [expr {[resistor_row_y 0] - $resistor_ring_y - 0.15}]
     resistor_paint m2 [expr {$x - 0.15}] $edge [expr {$x + 0.15}] $y
     resistor_label vrefn m2 [expr {$x - 0.15}] $edge [expr {$x + 0.15}] [expr {$edge + 0.3}]
-    lassign [resistor_row_end 32 left] x y
-    resistor_label x m2 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    resistor_end_label x 32 left
 
     resistor_tie_ring 0 33 top
     save replica
