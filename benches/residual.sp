@@ -6,6 +6,8 @@ Tintap residual bench
 .include $ROOT/circuits/tintap.spice
 * Use KLU, since each resistor body of the extracted replica is a floating net
 .option method=gear reltol=1e-4 klu
+* Tighten the current and charge tolerances, since the latch release otherwise stalls the time step at vrefp at ff and wcs
+.option abstol=1e-13 chgtol=1e-16
 * The comparator's storage plates float in DC while auto-zero is open
 .option rshunt=1e12
 * Start the V-to-I loop from its working point
@@ -129,10 +131,15 @@ let latch_start = 0
 let latch_on = 0
 let step_end = 0
 let step_off = 0
+let latch_off = 0
 let tap_change = 0
 let tap_change_edge = 0
 let tap_last = 0
 let tap_last_edge = 0
+let tap_change_on = 0
+let tap_change_on_edge = 0
+let tap_last_on = 0
+let tap_last_on_edge = 0
 let window_from = 0
 let window_to = 0
 let now0 = 0
@@ -274,13 +281,19 @@ while settled eq 0
     let latch_start = at + 10e-6
     let latch_on = latch_start + edge
     let step_end = at + 12e-6
-    let step_off = step_end + edge
+    * Close the run switch over 50 ns and release the latch over 200 ns
+    let step_off = step_end + 50e-9
     set zero_text = "$zero_text $&zero_end $&high $&zero_off 0"
     set run_text = "$run_text $&zero_end $&high $&zero_off 0 $&step_end 0 $&step_off $&high"
-    set latch_text = "$latch_text $&latch_start 0 $&latch_on $&high $&step_end $&high $&step_off 0"
+    let latch_off = step_end + 200e-9
+    set latch_text = "$latch_text $&latch_start 0 $&latch_on $&high $&step_end $&high $&latch_off 0"
     let sample[index] = step_end - 20e-9
     let at = step_end
     let index = index + 1
+  end
+  * Switch the final code once the run switch has closed
+  if planned gt 0
+    let at = at + 100e-9
   end
   let at_edge = at + edge
   let next0 = high * (floor(code / 1) - 2 * floor(code / 2))
@@ -302,12 +315,17 @@ while settled eq 0
   let tap_change_edge = tap_change + edge
   let tap_last = at + 16e-6
   let tap_last_edge = tap_last + edge
+  let tap_change_on = tap_change + 20e-9
+  let tap_change_on_edge = tap_change_on + edge
+  let tap_last_on = tap_last + 20e-9
+  let tap_last_on_edge = tap_last_on + edge
   let stop = at + 22e-6
   alter @vstep_enable[pwl] = [ 0 $&high $&at $&high $&at_edge 0 ]
   alter @vstep_centre[pwl] = [ 0 0 $&at 0 $&at_edge $&high ]
   alter @vstep_tap16[pwl] = [ 0 $&high $&tap_change $&high $&tap_change_edge 0 ]
-  alter @vstep_tap0[pwl] = [ 0 0 $&tap_change 0 $&tap_change_edge $&high $&tap_last $&high $&tap_last_edge 0 ]
-  alter @vstep_tap31[pwl] = [ 0 0 $&tap_last 0 $&tap_last_edge $&high ]
+  * Open the old tap 20 ns before the new one closes, since two closed taps stall the time step
+  alter @vstep_tap0[pwl] = [ 0 0 $&tap_change_on 0 $&tap_change_on_edge $&high $&tap_last $&high $&tap_last_edge 0 ]
+  alter @vstep_tap31[pwl] = [ 0 0 $&tap_last_on 0 $&tap_last_on_edge $&high ]
   alter @vstep_trim0[pwl] = [ $trim0_text ]
   alter @vstep_trim1[pwl] = [ $trim1_text ]
   alter @vstep_trim2[pwl] = [ $trim2_text ]
