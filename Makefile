@@ -69,10 +69,10 @@ pytest: venv rtl
 	python3 -m pytest -v tests
 
 signoff: venv rtl layout
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		signoff run $$config || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

@@ -1,415 +1,167 @@
-Tintap residual bench
+Tintap calibration and residual bench
 
 .include $ROOT/circuits/coarse_mux.spice
-.include $ROOT/circuits/fine_mux.spice
 .include $ROOT/circuits/tintap_core.spice
-.include $ROOT/circuits/tintap.spice
 * Use KLU, since each resistor body of the extracted replica is a floating net
 .option method=gear reltol=1e-4 klu
-* Tighten the current and charge tolerances, since the latch release otherwise stalls the time step at vrefp at ff and wcs
-.option abstol=1e-13 chgtol=1e-16
-* The comparator's storage plates float in DC while auto-zero is open
-.option rshunt=1e12
-* Start the V-to-I loop from its working point
-* DC has a second solution with X near 0.8 V, where one folding branch of vi_amp
-* takes the whole tail current and its output stalls near 1.4 V.
-.nodeset v(xdac.xcore.x)=1.3 v(xdac.xcore.xconverter.gate)=1.9 v(xdac.xcore.follower)={vdd-1.1}
-.nodeset v(xdac.xcore.mirror_cascode)={vdd-1.2}
-.nodeset v(xdac.xcore.xconverter.xcore.tail)=2.1 v(xdac.xcore.xconverter.xcore.fold1)=0.43
-.nodeset v(xdac.xcore.xconverter.xcore.fold2)=0.43 v(xdac.xcore.sink_in)=0.55
 
-* Start the first SAR step 0.2 us into the transient
-.param first=0.2u
-.csparam first={first}
-.csparam logic_high={vdd_logic}
+* Delay VREFP by reference_delay, and reset with it, for the late-reference run
+.param reference_delay=0
+.param shift={reference_delay}
+.csparam shift={reference_delay}
 
 * Supplies
-vdd vdd 0 {vdd}
-vlogic vdd_logic 0 {vdd_logic}
+* Power up in 2 us, since the whole circuit has no reliable operating point
+vdd vdd 0 pwl(0 0 2u {vdd})
+vlogic vdd_logic 0 pwl(0 0 2u {vdd_logic})
 
 * References through their source impedance
-vrefp_source vrefp_source 0 1.3
+vrefp_source vrefp_source 0 pwl(0 0 {shift+1n} 0 {shift+2u} 1.3)
 rrefp vrefp_source vrefp 100
 crefp vrefp 0 100p
-vrefn_source vrefn_source 0 0.3
+vrefn_source vrefn_source 0 pwl(0 0 2u 0.3)
 rrefn vrefn_source vrefn 100
 crefn vrefn 0 100p
 
 * Bias current with its source resistance
-iref 0 ibias 1u
+iref 0 ibias pwl(0 0 2u 1u)
 rref 0 ibias 10meg
 
-* Each control line is a step list, which the search rewrites with alter
-vstep_trim0 trim0_source 0 pwl(0 0 1 0)
-vstep_trim1 trim1_source 0 pwl(0 0 1 0)
-vstep_trim2 trim2_source 0 pwl(0 0 1 0)
-vstep_trim3 trim3_source 0 pwl(0 0 1 0)
-vstep_trim4 trim4_source 0 pwl(0 0 1 0)
-rtrim0 trim0_source trim0 1k
-rtrim1 trim1_source trim1 1k
-rtrim2 trim2_source trim2 1k
-rtrim3 trim3_source trim3 1k
-rtrim4 trim4_source trim4 1k
+* Release reset 50 us after the supplies, references and bias are valid
+* Clock and reset with 5 ns edges through 1 kohm
+vclk clk_source 0 pulse(0 {vdd_logic} 0 5n 5n 495n 1u)
+rclk clk_source clk 1k
+cclk clk 0 20f
+vreset reset_source 0 pwl(0 0 {shift+52.3u} 0 {shift+52.305u} {vdd_logic})
+rreset reset_source reset_n 1k
+creset reset_n 0 20f
 
-* Hold the sequencing lines as the wait cycles leave them
-vstep_run run_source 0 pwl(0 {vdd_logic} 1 {vdd_logic})
-vstep_zero zero_source 0 pwl(0 0 1 0)
-vstep_latch latch_source 0 pwl(0 0 1 0)
-vstep_enable enable_source 0 pwl(0 {vdd_logic} 1 {vdd_logic})
-vstep_centre centre_source 0 pwl(0 0 1 0)
-rrun run_source run 1k
-rzero zero_source auto_zero 1k
-rlatch latch_source latch 1k
-renable enable_source bias_enable 1k
-rcentre centre_source centre 1k
+* Play taps 0, 16 and 31 after calibration with 5 ns edges through 1 kohm
+* CODE[9] selects tap 16, and CODE[9:5] all high select tap 31
+vtap16 tap16_source 0 pwl(0 0 {shift+135.5u} 0 {shift+135.505u} {vdd_logic})
+vtap31 tap31_source 0 pwl(0 0 {shift+141.5u} 0 {shift+141.505u} {vdd_logic})
+rcode9 tap16_source code9 1k
+rcode8 tap31_source code8 1k
+rcode7 tap31_source code7 1k
+rcode6 tap31_source code6 1k
+rcode5 tap31_source code5 1k
+rcode0 code0 0 1k
+rcode1 code1 0 1k
+rcode2 code2 0 1k
+rcode3 code3 0 1k
+rcode4 code4 0 1k
+ccode0 code0 0 20f
+ccode1 code1 0 20f
+ccode2 code2 0 20f
+ccode3 code3 0 20f
+ccode4 code4 0 20f
+ccode5 code5 0 20f
+ccode6 code6 0 20f
+ccode7 code7 0 20f
+ccode8 code8 0 20f
+ccode9 code9 0 20f
 
-* Select coarse tap 16 for calibration, then taps 0 and 31, with fine tap 0
-vstep_tap0 tap0_source 0 pwl(0 0 1 0)
-vstep_tap16 tap16_source 0 pwl(0 {vdd_logic} 1 {vdd_logic})
-vstep_tap31 tap31_source 0 pwl(0 0 1 0)
-rtap0 tap0_source select_tap0 1k
-rtap16 tap16_source select_tap16 1k
-rtap31 tap31_source select_tap31 1k
-vfine0 select_fine0 0 {vdd_logic}
+* Control logic in Icarus
+ain [clk reset_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 comparator_out] [d_clk d_reset d_in9 d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_comparator] logic_input
+.model logic_input adc_bridge(in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=1n fall_delay=1n)
+acontrol [d_clk d_reset d_in9 d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_comparator]
++ [d_coarse31 d_coarse30 d_coarse29 d_coarse28 d_coarse27 d_coarse26 d_coarse25 d_coarse24 d_coarse23 d_coarse22 d_coarse21 d_coarse20 d_coarse19 d_coarse18 d_coarse17 d_coarse16 d_coarse15 d_coarse14 d_coarse13 d_coarse12 d_coarse11 d_coarse10 d_coarse9 d_coarse8 d_coarse7 d_coarse6 d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_fine31 d_fine30 d_fine29 d_fine28 d_fine27 d_fine26 d_fine25 d_fine24 d_fine23 d_fine22 d_fine21 d_fine20 d_fine19 d_fine18 d_fine17 d_fine16 d_fine15 d_fine14 d_fine13 d_fine12 d_fine11 d_fine10 d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_centre d_run d_enable d_zero d_latch d_done] controller
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tintap_ctrl.vvp"]
+aout [d_coarse31 d_coarse30 d_coarse29 d_coarse28 d_coarse27 d_coarse26 d_coarse25 d_coarse24 d_coarse23 d_coarse22 d_coarse21 d_coarse20 d_coarse19 d_coarse18 d_coarse17 d_coarse16 d_coarse15 d_coarse14 d_coarse13 d_coarse12 d_coarse11 d_coarse10 d_coarse9 d_coarse8 d_coarse7 d_coarse6 d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_centre d_run d_enable d_zero d_latch d_done]
++ [coarse_select31 coarse_select30 coarse_select29 coarse_select28 coarse_select27 coarse_select26 coarse_select25 coarse_select24 coarse_select23 coarse_select22 coarse_select21 coarse_select20 coarse_select19 coarse_select18 coarse_select17 coarse_select16 coarse_select15 coarse_select14 coarse_select13 coarse_select12 coarse_select11 coarse_select10 coarse_select9 coarse_select8 coarse_select7 coarse_select6 coarse_select5 coarse_select4 coarse_select3 coarse_select2 coarse_select1 coarse_select0 trim4 trim3 trim2 trim1 trim0 centre run bias_enable auto_zero latch cal_done] logic_output
+.model logic_output dac_bridge(out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2} input_load=1f t_rise=1n t_fall=1n)
+ccal_done cal_done 0 20f
 
-* Whole circuit, so IB and the taps carry the fine multiplexer and buffer input
-xdac vdd vdd_logic 0 vrefp vrefn ibias vout comparator_out
+* Core without buffer and fine multiplexer
+xcore vdd vdd_logic 0 vrefp vrefn ibias vsw ib_buf comparator_out ib t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
 + trim0 trim1 trim2 trim3 trim4 centre run bias_enable auto_zero latch
-+ select_tap0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 select_tap16 0 0 0 0 0 0 0 0 0 0 0 0 0 0 select_tap31
-+ select_fine0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 tintap
++ coarse_select0 coarse_select1 coarse_select2 coarse_select3 coarse_select4 coarse_select5 coarse_select6 coarse_select7 coarse_select8 coarse_select9 coarse_select10 coarse_select11 coarse_select12 coarse_select13 coarse_select14 coarse_select15 coarse_select16 coarse_select17 coarse_select18 coarse_select19 coarse_select20 coarse_select21 coarse_select22 coarse_select23 coarse_select24 coarse_select25 coarse_select26 coarse_select27 coarse_select28 coarse_select29 coarse_select30 coarse_select31 tintap_core
 
-* Load the comparator output as the logic input does, and the buffer
-ccomparator comparator_out 0 20f
-cload vout 0 10p
-rload vout 0 100k
-
-* Probe the sense node impedance, zero in DC
-iprobe 0 xdac.ib dc 0 ac 1
+* Stand in for the buffer's bias diode
+rbuffer_bias vdd ib_buf 1meg
 
 .control
 set num_threads=1
-save v(xdac.ib) v(xdac.xcore.ct) v(comparator_out) v(vrefp) v(vrefn) v(xdac.t31) v(xdac.xcore.top)
-+ v(xdac.xcore.c1) v(xdac.xcore.c15) v(xdac.xcore.c16) v(xdac.xcore.c30) v(xdac.xcore.c31)
-+ @n.xdac.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] @n.xdac.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids] @n.xdac.xcore.xsense.xsense1.nr1[ibody]
-* Declare the search state before any analysis, so that it lives in the constant plot
-let near_balance = 5e-9
-let edge = 5e-9
-let low = 0
-let high = logic_high
-let residual_middle = 0
-let step = (1.3 - 0.3) / 2e6 / 128
-let current = 0
-let verdict = vector(32) * 0 - 1
-let plan_previous = vector(5)
-let plan_trial = vector(5)
-let plan_guess = vector(5)
-let sample = vector(5)
-let passes = 0
-let settled = 0
-let disagreements = 0
-let transients = 0
-let code = 0
-let previous = 0
-let planned = 0
-let trial = 0
-let level = 0
-let keep = 0
-let kept = 0
-let at = 0
-let at_edge = 0
-let start_code = 0
-let target = 0
-let chained = 0
-let index = 0
-let moment = 0
-let from = 0
-let to = 0
-let stop = 0
-let zero_end = 0
-let zero_off = 0
-let latch_start = 0
-let latch_on = 0
-let step_end = 0
-let step_off = 0
-let latch_off = 0
-let tap_change = 0
-let tap_change_edge = 0
-let tap_last = 0
-let tap_last_edge = 0
-let tap_change_on = 0
-let tap_change_on_edge = 0
-let tap_last_on = 0
-let tap_last_on_edge = 0
-let window_from = 0
-let window_to = 0
-let now0 = 0
-let now1 = 0
-let now2 = 0
-let now3 = 0
-let now4 = 0
-let next0 = 0
-let next1 = 0
-let next2 = 0
-let next3 = 0
-let next4 = 0
+* Save the sense path device currents, since the core holds no ammeter
+save v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vrefp) v(vrefn) v(xcore.top) v(ib) v(xcore.ct) v(t31)
++ v(xcore.c1) v(xcore.c15) v(xcore.c16) v(xcore.c30) v(xcore.c31)
++ @n.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] @n.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids] @n.xcore.xsense.xsense1.nr1[ibody]
+let stop = shift + 147e-6
+tran 10n $&stop 0 50n uic
 
-* Read the residual at trim code 16 in DC with the run switch open
-* With the run switch open the residual flows through the sense resistor, so the
-* same operating point also gives the sense node impedance.
-alter @vstep_run[pwl] = [ 0 0 1 0 ]
-alter @vstep_zero[pwl] = [ 0 $&high 1 $&high ]
-alter @vstep_trim4[pwl] = [ 0 $&high 1 $&high ]
-op
-let residual_middle = (2 * ((v(xdac.ib) - v(xdac.xcore.ct)) ge 0) - 1) * (@n.xdac.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] + @n.xdac.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids]) - @n.xdac.xcore.xsense.xsense1.nr1[ibody]
-let current = residual_middle * 1e9
-echo "residual: trim code 16, $&current nA in DC"
-ac dec 10 10k 10meg
-let impedance = mag(v(xdac.ib) - v(xdac.xcore.ct))
-let corner_level = impedance[0] / sqrt(2)
-meas ac corner_hz when impedance=$&corner_level fall=1
-let tau = 1e6 / (2 * pi * corner_hz)
-echo "sense_tau_us = $&tau"
-alter @vstep_run[pwl] = [ 0 $&high 1 $&high ]
-
-* Walk the SAR as the logic does, keeping a bit while the sink is below the source
-* Far from the balance the sign comes from code 16 and the nominal trim step of
-* I/128, whose error grows with the distance from code 16 and so never flips a
-* sign that the mismatch of the trim legs cannot. Trials within near_balance are
-* decided by the real
-* comparator in transient, stepping from the previous trial code as the logic does,
-* and a decision against the line replans the walk.
-while settled eq 0
-  let code = 0
-  let previous = 16
-  let planned = 0
-  foreach weight 16 8 4 2 1
-    let trial = code + $weight
-    let level = residual_middle - step * (trial - 16)
-    let keep = level gt 0
-    if abs(level) lt near_balance
-      if verdict[trial] ge 0
-        let keep = verdict[trial]
-      else
-        let plan_previous[planned] = previous
-        let plan_trial[planned] = trial
-        let plan_guess[planned] = keep
-        let planned = planned + 1
-      end
-    end
-    if keep
-      let code = trial
-    end
-    let previous = trial
-  end
-  let passes = passes + 1
-  if passes gt 3
-    echo "residual: the comparator and the DC walk still disagree after 3 passes"
-    meas tran no_settled_walk when v(no_such_node)=1
-    break
-  end
-
-  * Build the step lists: decisions first, then the final code at taps 16, 0 and 31
-  let at = first
-  let start_code = code
-  if planned gt 0
-    let start_code = plan_previous[0]
-  end
-  let now0 = high * (floor(start_code / 1) - 2 * floor(start_code / 2))
-  let now1 = high * (floor(start_code / 2) - 2 * floor(start_code / 4))
-  let now2 = high * (floor(start_code / 4) - 2 * floor(start_code / 8))
-  let now3 = high * (floor(start_code / 8) - 2 * floor(start_code / 16))
-  let now4 = high * (floor(start_code / 16) - 2 * floor(start_code / 32))
-  set trim0_text = "0 $&now0"
-  set trim1_text = "0 $&now1"
-  set trim2_text = "0 $&now2"
-  set trim3_text = "0 $&now3"
-  set trim4_text = "0 $&now4"
-  set zero_text = "0 0"
-  if planned gt 0
-    set zero_text = "0 $&high"
-  end
-  set run_text = "0 $&high"
-  set latch_text = "0 0"
-  let index = 0
-  while index lt planned
-    let at_edge = at + edge
-    let target = plan_previous[index]
-    let chained = 1
-    if index gt 0
-      let chained = target eq plan_trial[index - 1]
-    end
-    if chained eq 0
-      let next0 = high * (floor(target / 1) - 2 * floor(target / 2))
-      let next1 = high * (floor(target / 2) - 2 * floor(target / 4))
-      let next2 = high * (floor(target / 4) - 2 * floor(target / 8))
-      let next3 = high * (floor(target / 8) - 2 * floor(target / 16))
-      let next4 = high * (floor(target / 16) - 2 * floor(target / 32))
-      set trim0_text = "$trim0_text $&at $&now0 $&at_edge $&next0"
-      set trim1_text = "$trim1_text $&at $&now1 $&at_edge $&next1"
-      set trim2_text = "$trim2_text $&at $&now2 $&at_edge $&next2"
-      set trim3_text = "$trim3_text $&at $&now3 $&at_edge $&next3"
-      set trim4_text = "$trim4_text $&at $&now4 $&at_edge $&next4"
-      let now0 = next0
-      let now1 = next1
-      let now2 = next2
-      let now3 = next3
-      let now4 = next4
-      let at = at + 6e-6
-      let at_edge = at + edge
-    end
-    if index gt 0
-      set zero_text = "$zero_text $&at 0 $&at_edge $&high"
-    end
-    let target = plan_trial[index]
-    let next0 = high * (floor(target / 1) - 2 * floor(target / 2))
-    let next1 = high * (floor(target / 2) - 2 * floor(target / 4))
-    let next2 = high * (floor(target / 4) - 2 * floor(target / 8))
-    let next3 = high * (floor(target / 8) - 2 * floor(target / 16))
-    let next4 = high * (floor(target / 16) - 2 * floor(target / 32))
-    set trim0_text = "$trim0_text $&at $&now0 $&at_edge $&next0"
-    set trim1_text = "$trim1_text $&at $&now1 $&at_edge $&next1"
-    set trim2_text = "$trim2_text $&at $&now2 $&at_edge $&next2"
-    set trim3_text = "$trim3_text $&at $&now3 $&at_edge $&next3"
-    set trim4_text = "$trim4_text $&at $&now4 $&at_edge $&next4"
-    let now0 = next0
-    let now1 = next1
-    let now2 = next2
-    let now3 = next3
-    let now4 = next4
-    let zero_end = at + 2e-6
-    let zero_off = zero_end + edge
-    let latch_start = at + 10e-6
-    let latch_on = latch_start + edge
-    let step_end = at + 12e-6
-    * Close the run switch over 50 ns and release the latch over 200 ns
-    let step_off = step_end + 50e-9
-    set zero_text = "$zero_text $&zero_end $&high $&zero_off 0"
-    set run_text = "$run_text $&zero_end $&high $&zero_off 0 $&step_end 0 $&step_off $&high"
-    let latch_off = step_end + 200e-9
-    set latch_text = "$latch_text $&latch_start 0 $&latch_on $&high $&step_end $&high $&latch_off 0"
-    let sample[index] = step_end - 20e-9
-    let at = step_end
-    let index = index + 1
-  end
-  * Switch the final code once the run switch has closed
-  if planned gt 0
-    let at = at + 100e-9
-  end
-  let at_edge = at + edge
-  let next0 = high * (floor(code / 1) - 2 * floor(code / 2))
-  let next1 = high * (floor(code / 2) - 2 * floor(code / 4))
-  let next2 = high * (floor(code / 4) - 2 * floor(code / 8))
-  let next3 = high * (floor(code / 8) - 2 * floor(code / 16))
-  let next4 = high * (floor(code / 16) - 2 * floor(code / 32))
-  set trim0_text = "$trim0_text $&at $&now0 $&at_edge $&next0"
-  set trim1_text = "$trim1_text $&at $&now1 $&at_edge $&next1"
-  set trim2_text = "$trim2_text $&at $&now2 $&at_edge $&next2"
-  set trim3_text = "$trim3_text $&at $&now3 $&at_edge $&next3"
-  set trim4_text = "$trim4_text $&at $&now4 $&at_edge $&next4"
-  let now0 = next0
-  let now1 = next1
-  let now2 = next2
-  let now3 = next3
-  let now4 = next4
-  let tap_change = at + 10e-6
-  let tap_change_edge = tap_change + edge
-  let tap_last = at + 16e-6
-  let tap_last_edge = tap_last + edge
-  let tap_change_on = tap_change + 20e-9
-  let tap_change_on_edge = tap_change_on + edge
-  let tap_last_on = tap_last + 20e-9
-  let tap_last_on_edge = tap_last_on + edge
-  let stop = at + 22e-6
-  alter @vstep_enable[pwl] = [ 0 $&high $&at $&high $&at_edge 0 ]
-  alter @vstep_centre[pwl] = [ 0 0 $&at 0 $&at_edge $&high ]
-  alter @vstep_tap16[pwl] = [ 0 $&high $&tap_change $&high $&tap_change_edge 0 ]
-  * Open the old tap 20 ns before the new one closes, since two closed taps stall the time step
-  alter @vstep_tap0[pwl] = [ 0 0 $&tap_change_on 0 $&tap_change_on_edge $&high $&tap_last $&high $&tap_last_edge 0 ]
-  alter @vstep_tap31[pwl] = [ 0 0 $&tap_last_on 0 $&tap_last_on_edge $&high ]
-  alter @vstep_trim0[pwl] = [ $trim0_text ]
-  alter @vstep_trim1[pwl] = [ $trim1_text ]
-  alter @vstep_trim2[pwl] = [ $trim2_text ]
-  alter @vstep_trim3[pwl] = [ $trim3_text ]
-  alter @vstep_trim4[pwl] = [ $trim4_text ]
-  alter @vstep_zero[pwl] = [ $zero_text ]
-  alter @vstep_run[pwl] = [ $run_text ]
-  alter @vstep_latch[pwl] = [ $latch_text ]
-
-  * Play the decisions and the final code
-  destroy all
-  tran 50n $&stop 0 200n
-  let residual = (2 * ((v(xdac.ib) - v(xdac.xcore.ct)) ge 0) - 1) * (@n.xdac.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] + @n.xdac.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids]) - @n.xdac.xcore.xsense.xsense1.nr1[ibody]
-  let settled = 1
-  let index = 0
-  while index lt planned
-    let moment = sample[index]
-    meas tran decided find v(comparator_out) at=$&moment
-    let trial = plan_trial[index]
-    let verdict[trial] = decided gt high / 2
-    let transients = transients + 1
-    let kept = verdict[trial]
-    echo "residual: trial $&trial decided in transient, keep = $&kept"
-    if verdict[trial] ne plan_guess[index]
-      let settled = 0
-      let disagreements = disagreements + 1
-      echo "residual: trial $&trial, the comparator decided against the planned walk"
-    end
-    let index = index + 1
-  end
+* Check that calibration ended before the taps are read
+let threshold = vecmax(v(cal_done)) / 2
+meas tran done_time when v(cal_done)=$&threshold rise=1
+let latest = shift + 129e-6
+if done_time gt latest
+  echo "residual: calibration ended late, at $&done_time"
+  meas tran late_calibration when v(no_such_node)=1
 end
-echo "residual: $&passes passes, $&transients decisions in transient"
-echo "trim_code = $&code"
-echo "comparator_disagreements = $&disagreements"
 
-* Read the residual and boundary step at taps 16, 0 and 31 with the centring leg on
-let lsb_of = (v(vrefp) - v(vrefn)) / 1024
-let fine_of = v(xdac.t31) - v(xdac.ib)
-let window_from = at + 9e-6
-let window_to = at + 10e-6
-meas tran residual_16 avg residual from=$&window_from to=$&window_to
-meas tran lsb_16 avg lsb_of from=$&window_from to=$&window_to
-meas tran fine_16 avg fine_of from=$&window_from to=$&window_to
-meas tran span_16 avg v(xdac.xcore.top) from=$&window_from to=$&window_to
-meas tran ib_16 avg v(xdac.ib) from=$&window_from to=$&window_to
-meas tran c15_16 avg v(xdac.xcore.c15) from=$&window_from to=$&window_to
-meas tran c16_16 avg v(xdac.xcore.c16) from=$&window_from to=$&window_to
-let window_from = at + 15e-6
-let window_to = at + 16e-6
-meas tran residual_0 avg residual from=$&window_from to=$&window_to
-meas tran fine_0 avg fine_of from=$&window_from to=$&window_to
-meas tran base_0 avg v(vrefn) from=$&window_from to=$&window_to
-meas tran c1_0 avg v(xdac.xcore.c1) from=$&window_from to=$&window_to
-let window_from = at + 21e-6
-let window_to = at + 22e-6
-meas tran residual_31 avg residual from=$&window_from to=$&window_to
-meas tran fine_31 avg fine_of from=$&window_from to=$&window_to
-meas tran c30_31 avg v(xdac.xcore.c30) from=$&window_from to=$&window_to
-meas tran c31_31 avg v(xdac.xcore.c31) from=$&window_from to=$&window_to
+* Read the trim code
+let trim_code = 0
+let weight = 1
+foreach bit trim0 trim1 trim2 trim3 trim4
+  let level = v($bit)[length(time)-1]
+  if level gt threshold
+    let trim_code = trim_code + weight
+  end
+  let weight = weight * 2
+end
+echo "trim_code = $&trim_code"
 
-let current = residual_0 * 1e9
+* Average the residual at taps 0, 16 and 31
+let tap0_from = shift + 135e-6
+let tap0_to = shift + 136e-6
+let tap16_from = shift + 141e-6
+let tap16_to = shift + 142e-6
+let tap31_from = shift + 146e-6
+let tap31_to = shift + 147e-6
+* Take the residual from IB into CT, where ibody counts the other way
+* PSP reports ids unsigned when the channel runs source to drain, so the switch voltage gives its direction
+let direction = 2 * ((v(ib) - v(xcore.ct)) ge 0) - 1
+let residual = direction * (@n.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] + @n.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids]) - @n.xcore.xsense.xsense1.nr1[ibody]
+let lsb = (v(vrefp) - v(vrefn)) / 1024
+let span = v(xcore.top) - v(ib)
+let fine31 = v(t31) - v(ib)
+meas tran residual_tap0 avg residual from=$&tap0_from to=$&tap0_to
+meas tran residual_tap16 avg residual from=$&tap16_from to=$&tap16_to
+meas tran residual_tap31 avg residual from=$&tap31_from to=$&tap31_to
+let current_tap0 = residual_tap0 * 1e9
+let current_tap16 = residual_tap16 * 1e9
+let current_tap31 = residual_tap31 * 1e9
 echo "residual: tap 0"
-echo "current_na = $&current"
-let current = residual_16 * 1e9
+echo "current_na = $&current_tap0"
 echo "residual: tap 16"
-echo "current_na = $&current"
-let current = residual_31 * 1e9
+echo "current_na = $&current_tap16"
 echo "residual: tap 31"
-echo "current_na = $&current"
+echo "current_na = $&current_tap31"
 
 * Compare the span with one coarse step
-let span_error = ((span_16 - ib_16) / (32 * lsb_16) - 1) * 100
+meas tran lsb_mid avg lsb from=$&tap16_from to=$&tap16_to
+meas tran span_mid avg span from=$&tap16_from to=$&tap16_to
+let span_error = (span_mid / (32 * lsb_mid) - 1) * 100
 echo "span_error_pct = $&span_error"
 
 * Form each boundary step from coarse units and the span
-let dnl_bottom = (c1_0 - base_0 - fine_0) / lsb_16 - 1
-let dnl_middle = (c16_16 - c15_16 - fine_16) / lsb_16 - 1
-let dnl_top = (c31_31 - c30_31 - fine_31) / lsb_16 - 1
+meas tran fine_bottom avg fine31 from=$&tap0_from to=$&tap0_to
+meas tran fine_middle avg fine31 from=$&tap16_from to=$&tap16_to
+meas tran fine_top avg fine31 from=$&tap31_from to=$&tap31_to
+meas tran unit_bottom avg v(xcore.c1) from=$&tap0_from to=$&tap0_to
+meas tran base_bottom avg v(vrefn) from=$&tap0_from to=$&tap0_to
+meas tran unit_middle avg v(xcore.c16) from=$&tap16_from to=$&tap16_to
+meas tran base_middle avg v(xcore.c15) from=$&tap16_from to=$&tap16_to
+meas tran unit_top avg v(xcore.c31) from=$&tap31_from to=$&tap31_to
+meas tran base_top avg v(xcore.c30) from=$&tap31_from to=$&tap31_to
+let dnl_bottom = (unit_bottom - base_bottom - fine_bottom) / lsb_mid - 1
+let dnl_middle = (unit_middle - base_middle - fine_middle) / lsb_mid - 1
+let dnl_top = (unit_top - base_top - fine_top) / lsb_mid - 1
 echo "residual: boundary 31 to 32"
 echo "boundary_dnl_lsb = $&dnl_bottom"
 echo "residual: boundary 511 to 512"
 echo "boundary_dnl_lsb = $&dnl_middle"
 echo "residual: boundary 991 to 992"
 echo "boundary_dnl_lsb = $&dnl_top"
-rusage totalcputime
+rusage cputime
 .endc
 .end

@@ -146,24 +146,31 @@ CPU time.
      - The 60 residual seeds took 273 of 307 core-minutes, so CI took 38
        to 43 minutes on 8 cores and would not land on 2 cores.
      - CI misses its time aim and may not land on a small machine.
-     - Each residual seed reads the residual in DC at trim codes 16 and 0,
-       walks the SAR on that line, and decides every trial within 8 nA of
-       the balance with the real comparator in one transient that plays
-       the logic's 12-cycle steps from the previous trial code. A decision
-       against the line replans the walk. The same transient then reads
-       taps 16, 0 and 31 with the centring leg on. The full transient
-       calibration with the logic stays in dac and late_reference.
-     - CPU table below; residual in CI.
+     - Not fixed. A bench that reads the residual in DC at trim code 16,
+       predicts the other trials from the nominal trim step, decides every
+       trial predicted within 5 nA of the balance with the real comparator
+       in one transient that plays the logic's 12-cycle steps, and reads
+       the taps after holds of 10, 6 and 6 us, was built and run in CI of
+       commit 32f41c5. It took 218 s a seed there, not the 95 s the budget
+       allows, and failed the residual row on 3 of 62 runs, twice from a
+       wrong DC point and once from a start in the second state of vi_amp.
+       It is kept as residual_walk in `extra/tintap_extra.toml`, and CI
+       runs the full transient calibration bench again.
+     - CPU time below; residual_walk and ci_budget in the pending list.
    * - T3
      - The residual bench had neither the fine multiplexer nor the buffer
        input, so IB carried about 0.33 pF instead of about 0.5 pF and the
        sense time constant was understated.
      - Makes the residual row optimistic.
-     - The residual bench simulates the whole circuit with the logic's
-       outputs played from sources, so IB and the taps carry the fine
-       multiplexer and the buffer input. It prints the sense time
-       constant from the impedance at IB with the run switch open.
-     - residual in CI (sense_tau_us).
+     - Open in CI. residual_walk simulates the whole circuit with the
+       logic's outputs played from sources, so IB and the taps carry the
+       fine multiplexer and the buffer input, and prints the sense time
+       constant from the impedance at IB with the run switch open: 0.60
+       to 0.69 us at slow_cold (runs of `signoff sim signoff/tintap.toml
+       residual --corner slow_cold --samples 2` while it was the residual
+       bench), so the 8 us sense phase holds at least 11 time constants.
+       The bench in CI still has the core alone.
+     - residual_walk, pending.
    * - T4
      - model_agreement compares model and transistors at nominal, where
        every boundary DNL is near zero, so a model without its mismatch
@@ -208,27 +215,149 @@ CPU time.
        simulate the extracted core.
      - lvs and the layout fault in the core configuration; core in CI.
 
-CPU time
---------
+Crossings
+---------
 
-The times below come from the CI run of 2026-12-25 (`signoff run
-signoff/tintap.toml` on a clean clone, schematic). Each ngspice run uses one
-thread, and CI keeps all 8 cores busy, so the wall time of one run, taken
-from its deck and log timestamps, stands for its CPU time. They replace the
-plan's estimate.
+`make crossings` ran each block's shortest bench once at six crossings that
+the three corners miss, on 2026-12-25 with the drawn core extracted
+(`signoff sim extra/tintap_extra.toml stress rail_loop buffer_loop vi_loop
+startup residual --corner ... --samples 2 -j 6`). The residual column comes
+from the DC-walk bench, then named residual and now kept out of CI as
+residual_walk, before its run-switch and latch edges were slowed. Every bench converged except where the
+table says otherwise. The crossings are ss at -40 C and 3.6 V
+(ss_cold_high), ff at 85 C and 2.7 V (ff_hot_low), ss MOS with bcs passives
+at 85 C and 2.7 V (ss_bcs_hot), ff MOS with wcs passives at -40 C and 3.6 V
+(ff_wcs_cold), sf at -40 C and 3.6 V (sf_cold_high) and fs at -40 C and
+2.7 V (fs_cold_low). Residual figures are over two mismatch seeds and taps
+0, 16 and 31.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - Time
-   * - dac bench, slow_cold, one run
-     - 563 s, about 9.4 core-minutes (tt 568 s, fast_hot 541 s)
-   * - residual bench, one seed, slow_cold
-     - 289 s, about 4.8 core-minutes (the 60 seeds take 234 to 307 s each,
-       273 core-minutes in all)
-   * - all specification rows
-     - 307 core-minutes, 2496 s of wall time
-   * - CI wall time on 8 cores, from an empty HOME
-     - 43 minutes, over the 30-minute aim; the 60 residual seeds alone
-       fill 34 minutes of 8 cores
+   * - Crossing
+     - gate_stress
+     - rail margin
+     - buffer margin
+     - vi margin
+     - startup
+     - residual
+     - seed boundary DNL
+   * - ss_cold_high
+     - 2.995 V
+     - 79.9 deg
+     - 75.3 deg
+     - 76.4 deg
+     - 21.1 us
+     - -2.83 to 1.85 nA
+     - -0.139 to -0.049 LSB
+   * - ff_hot_low
+     - 3.042 V
+     - 80.5 deg
+     - 70.4 deg
+     - 65.5 deg
+     - 16.1 us
+     - -0.53 to 3.79 nA; the 2.7 V row at this corner stopped on
+       "timestep too small" at 30.2 us, fixed below
+     - -0.123 to -0.039 LSB
+   * - ss_bcs_hot
+     - 3.035 V
+     - 85.1 deg
+     - 70.1 deg
+     - 66.2 deg
+     - 18.1 us
+     - -0.40 to 4.15 nA
+     - -0.205 to -0.038 LSB
+   * - ff_wcs_cold
+     - 3.017 V
+     - 76.5 deg
+     - 75.9 deg
+     - 76.0 deg
+     - 19.1 us
+     - failed: sample 1 stopped on "timestep too small" at 30.2 us, where
+       the run switch closes and the latch releases together. After those
+       edges were slowed and the tolerances tightened, -2.79 to 1.95 nA
+       over both samples (`signoff sim extra/tintap_extra.toml residual
+       --corner ff_wcs_cold,fast_hot --samples 2`)
+     - -0.139 to -0.081 LSB
+   * - sf_cold_high
+     - 2.997 V
+     - 79.3 deg
+     - 75.1 deg
+     - 76.1 deg
+     - 18.0 us
+     - failed: sample 1 read -58.2 nA. Its DC point at trim code 16 read
+       168.8 nA, so the walk kept every bit without a transient decision
+       and ended at code 31. The bench trusts one DC point, and it is
+       listed open (residual_walk). Sample 2: -2.81 to -0.73 nA
+     - -0.178 to -0.053 LSB
+   * - fs_cold_low
+     - 3.013 V
+     - 77.2 deg
+     - 75.2 deg
+     - 76.3 deg
+     - 19.2 us
+     - -2.77 to 1.86 nA
+     - -0.138 to -0.048 LSB
+
+The supply and temperature crossings run in CI as project rows
+(residual, vi_loop, buffer_loop and startup at fast_hot with 2.7 V and at
+slow_cold with 3.6 V). Process against passives, sf and fs stay in this
+recorded target.
+
+CPU time
+--------
+
+The times below come from the CI run of commit 32f41c5 on 2026-12-25
+(`bash .ci/run` on a clean clone with an empty HOME, 8 cores), in which the
+residual row ran on the DC-walk bench. `.ci/run` printed a wall time of
+39 minutes and 266 core-minutes of CPU, summed over every process that
+`make test` started. Each bench's share is the sum of its runs' times,
+each taken from its deck and log timestamps while all 8 cores were busy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Core-minutes
+     - Longest run
+   * - residual (DC walk, now residual_walk)
+     - 62
+     - 225.0
+     - 508 s, mean 218 s
+   * - dac
+     - 3
+     - 28.7
+     - 585 s
+   * - late_reference (full transient calibration)
+     - 1
+     - 7.3
+     - 439 s
+   * - stress
+     - 3
+     - 3.6
+     - 83 s
+   * - startup
+     - 5
+     - 2.8
+     - 35 s
+   * - vi_loop
+     - 5
+     - 2.3
+     - 32 s
+   * - rail_loop and buffer_loop
+     - 8
+     - 0.1
+     - 2 s
+
+The core configuration was not run in that CI, because the Makefile then
+stopped at the first configuration that failed. It now runs every
+configuration and fails at the end. A separate run of `signoff run
+signoff/tintap_core.toml -j 2` took about 3 minutes of wall time.
+
+The budget of 150 core-minutes and 30 minutes is not met. The residual
+bench in CI is again the full transient calibration, whose one run at tt
+in late_reference took 439 s, so its 62 runs will take about 450
+core-minutes, and CI about an hour on 8 cores. A machine with 2 cores would
+not finish within CI's 120 minutes. The pending list holds this as
+ci_budget.

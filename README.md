@@ -24,33 +24,67 @@ The analog core uses sg13_hv devices on VDD (2.7 to 3.6 V), and the control logi
 
 ## Results
 
-Every figure below comes from one run: `signoff run signoff/tintap.toml` in CI on a clean clone on 2026-12-25, on the schematic (transistor netlists with estimated wire loads, no layout extracted). Each row gives the worst value over the corners run, with the range beside it.
+The figures below come from the CI run of commit 32f41c5 on 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME), which ran `signoff run signoff/tintap.toml` and ended in SIGNOFF FAIL on the residual row. The interpolator, the replica and both mirrors are simulated as extracted from their layout (capacitance only) wherever a bench uses them, and every other block as its schematic with estimated wire loads. The Netlist column says which. Each row gives the worst value over its runs, with the range and the number of values beside it. The table is typed out by `scripts/results_table.py` from the run's `spec/values.csv`.
 
-| Row | Figure | Range over runs | Limit | Where the worst occurs |
-|---|---|---|---|---|
-| function_typical, end-point error at sampled codes | −0.029 LSB | −0.029 to 0.000 LSB, 9 codes | ±1 LSB | tt |
-| function, end-point error | −0.029 LSB | −0.029 to 0.011 LSB, 26 values over 3 corners | ±1 LSB | tt |
-| residual, after calibration | −2.81 nA | −2.81 to 2.18 nA, 180 values | ±10 nA | slow_cold, sample 17 |
-| residual_stretch | −2.81 nA | same run | ±4 nA (stretch) | slow_cold, sample 17 |
-| boundary_dnl_bottom, codes 31/32 | −0.021 LSB | −0.021 to −0.004 LSB | ±0.5 LSB | fast_hot |
-| boundary_dnl_middle, codes 511/512 | −0.006 LSB | −0.006 to 0.002 LSB | ±0.5 LSB | fast_hot |
-| boundary_dnl_top, codes 991/992 | 0.006 LSB | 0.001 to 0.006 LSB | ±0.5 LSB | tt |
-| seed_boundary_dnl, per mismatch seed (project row) | −0.175 LSB | −0.175 to 0.153 LSB, 180 values | ±0.5 LSB | fast_hot, sample 16 |
-| calibration, reset release to CAL_DONE | 77.5 cycles | 77.4 to 77.5 cycles | ≤ 100 cycles | tt |
-| settling, full-scale step | 1.60 us | 1.21 to 1.60 us | ≤ 5 us | fast_hot |
-| supply_current, VDD at mid-scale with load | 39.5 uA | one run | ≤ 80 uA | tt, 3.3 V |
-| buffer_phase_margin, inputs 0.3, 0.8, 1.3 V | 70.9° | 70.9 to 81.1° | ≥ 55° | fast_hot |
-| vi_phase_margin | 65.6° | 65.6 to 76.5° | ≥ 55° | fast_hot |
-| rail_phase_margin | 71.4° | 71.4 to 72.8° | ≥ 55° | fast_hot; slow_cold runs at VDD = 3.6 V, where the rail regulates |
-| startup, interpolator current after a 10 us VDD ramp | 20.9 us | 14.9 to 20.9 us | ≤ 50 us | slow_cold |
-| gate_stress, largest gate-source or gate-drain voltage (project row) | 3.270 V | 1.32 to 3.27 V, 15 values | ≤ 3.3 V | fast_hot |
-| late_reference_residual, VREFP 40 us late (project row) | −2.09 nA | −2.09 to −1.93 nA | ±10 nA | tt |
+In that run the residual rows and seed_boundary_dnl came from a bench that reads the residual at trim code 16 in DC, predicts the other trials from the nominal trim step, and decides every trial near the balance with the real comparator in one transient. It failed the residual row on 3 of 62 runs, twice from a wrong DC point and once from a transient that started in a second DC state of vi_amp, and so did its seed at fast_hot sample 16 of seed_boundary_dnl. That bench is now kept out of CI as residual_walk, and CI runs the full transient calibration bench again, with the logic in Icarus from reset release, as late_reference does. Its figures are not in this table. The residual_stretch row is printed and gates nothing.
 
-The stress bench's operating point converged only through ngspice's transient fallback, as the sign-off report notes, so a node may start that run unsettled. The model rows (inl, monotonic, model_agreement) and the logic and flow rows are not measured yet; `signoff/pending` lists them.
+| Row | Worst | Range, count | Limit | Where the worst occurs | Netlist |
+|---|---|---|---|---|---|
+| function_typical | -0.0445 LSB | -0.0445 to 0.0161 LSB, 9 | ±1 LSB | tt | schematic with extracted core |
+| function | -0.0479 LSB | -0.0479 to 0.0209 LSB, 26 | ±1 LSB | fast_hot | schematic with extracted core |
+| residual | 509.8 nA | -91.75 to 509.8 nA, 180 | ±10 nA | tt sample 1 | schematic with extracted core |
+| residual_stretch (stretch) | 509.8 nA | -91.75 to 509.8 nA, 180 | ±4 nA | tt sample 1 | schematic with extracted core |
+| boundary_dnl_bottom | -0.0188 LSB | -0.0188 to -0.0052 LSB, 3 | ±0.5 LSB | fast_hot | schematic with extracted core |
+| boundary_dnl_middle | 0.0258 LSB | 0.0247 to 0.0258 LSB, 3 | ±0.5 LSB | fast_hot | schematic with extracted core |
+| boundary_dnl_top | 0.0236 LSB | 0.017 to 0.0236 LSB, 3 | ±0.5 LSB | slow_cold | schematic with extracted core |
+| calibration | 77.42 cycles | 77.41 to 77.42 cycles, 3 | ≤ 100 cycles | tt | schematic with extracted core |
+| settling | 1.722 us | 1.246 to 1.722 us, 6 | ≤ 5 us | tt | schematic with extracted core |
+| buffer_phase_margin | 70.92 deg | 70.92 to 81.13 deg, 9 | ≥ 55 deg | fast_hot | schematic |
+| vi_phase_margin | 65.49 deg | 65.49 to 76.35 deg, 3 | ≥ 55 deg | fast_hot | schematic with extracted core |
+| rail_phase_margin | 79.61 deg | 79.61 to 89.24 deg, 9 | ≥ 55 deg | tt | schematic |
+| startup | 22.44 us | 15.65 to 22.44 us, 3 | ≤ 50 us | slow_cold | schematic with extracted core |
+| supply_current | 39.38 uA | 39.38 to 39.38 uA, 1 | ≤ 80 uA | tt | schematic with extracted core |
+| gate_stress | 3.042 V | 2.167 to 3.042 V, 18 | ≤ 3.3 V | fast_hot | schematic with extracted core |
+| seed_boundary_dnl | -0.4115 LSB | -0.4115 to 0.3803 LSB, 180 | ±0.5 LSB | fast_hot sample 16 | schematic with extracted core |
+| late_reference_residual | -2.937 nA | -2.937 to 0.1659 nA, 3 | ±10 nA | tt reference_delay=40u | schematic with extracted core |
+| residual_hot_low_supply | 3.725 nA | 0.2705 to 3.725 nA, 3 | ±10 nA | fast_hot vdd=2.7 | schematic with extracted core |
+| residual_cold_high_supply | 3.382 nA | 0.861 to 3.382 nA, 3 | ±10 nA | slow_cold vdd=3.6 | schematic with extracted core |
+| vi_phase_margin_hot_low_supply | 65.51 deg | 65.51 to 65.51 deg, 1 | ≥ 55 deg | fast_hot vdd=2.7 | schematic with extracted core |
+| vi_phase_margin_cold_high_supply | 76.42 deg | 76.42 to 76.42 deg, 1 | ≥ 55 deg | slow_cold vdd=3.6 | schematic with extracted core |
+| buffer_phase_margin_hot_low_supply | 70.39 deg | 70.39 to 76.74 deg, 3 | ≥ 55 deg | fast_hot vdd=2.7 | schematic |
+| buffer_phase_margin_cold_high_supply | 75.29 deg | 75.29 to 81.48 deg, 3 | ≥ 55 deg | slow_cold vdd=3.6 | schematic |
+| startup_hot_low_supply | 16.13 us | 16.13 to 16.13 us, 1 | ≤ 50 us | fast_hot vdd=2.7 | schematic with extracted core |
+| startup_cold_high_supply | 21.11 us | 21.11 to 21.11 us, 1 | ≤ 50 us | slow_cold vdd=3.6 | schematic with extracted core |
+
+The drawn core's own configuration did not run in that CI, because the Makefile then stopped at the first failing configuration. `signoff run signoff/tintap_core.toml -j 2` on this landing's layout (2026-12-25, after the CI run) gives SIGNOFF PASS, with zero DRC errors and an LVS match for all four cells, the planted layout fault caught by lvs, and:
+
+| Row | Worst | Range, count | Limit | Where the worst occurs | Netlist |
+|---|---|---|---|---|---|
+| core_boundary_dnl | -0.006081 LSB | -0.006081 to 0.0002097 LSB, 9 | ±0.5 LSB | fast_hot | extracted |
+
+
+At tt the extracted core's boundary DNL equals the schematic's DC figure within 0.000002 LSB, as it must with capacitance-only extraction at nominal (`signoff sim signoff/tintap_core.toml core --corner tt` with and without `--schematic`).
+
+Supply and temperature crossings are the rows named hot_low_supply and cold_high_supply. The other crossings, and the crossing failures found on the way, are in the design review. The model, logic and flow rows are not measured yet. `signoff/pending` lists them with every other open item.
 
 ![Transfer curve at sampled codes](doc/transfer.png)
 
-The plot shows VOUT and its end-point error at the sampled codes, from the dac bench at tt in the same CI run, schematic.
+The plot shows VOUT and its end-point error at the sampled codes, from the dac bench at tt in the first landing's CI run, on the schematic.
+
+## Layout
+
+The interpolator, the replica, the source mirror and the trimmed sink are drawn by one Magic script, `layout/core.tcl`, from the kit's device generators. Both resistor arrays use one rppd unit of 2 × 14.84 um in one orientation, in rows with a dummy unit at each end and a dummy row above and below, and every dummy sits on VSS. The interpolator's single active row continues the replica's grid directly above it, so a gradient across the core moves both alike. P0, P1 and P2 are four unit fingers each in two interdigitated rows with their source resistors interleaved beneath them, and the N0 diode, the N1 sink and the trim legs share one 11 × 11 array of 8/32 um units in which every group is point-symmetric about the centre unit. The matching is shown by this drawing and by LVS, and not by the core_boundary_dnl row, which at nominal equals the schematic's DC figure.
+
+![Drawn core: replica with the interpolator on top, pmirror, nmirror](doc/core_layout.png)
+
+The picture is made by `make picture` from the GDS that `make layout` writes. The GDS is rebuilt in CI and is never committed.
+
+| Cell | Size | Area |
+|---|---|---|
+| replica | 85.7 × 552.3 um | 47,335 um² |
+| interp | 85.7 × 49.5 um | 4,243 um² |
+| pmirror | 158.9 × 203.9 um | 32,401 um² |
+| nmirror | 397.2 × 233.1 um | 92,564 um² |
 
 ## Ports
 
