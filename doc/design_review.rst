@@ -329,7 +329,7 @@ each taken from its deck and log timestamps while all 8 cores were busy.
      - 3
      - 28.7
      - 585 s
-   * - late_reference (full transient calibration)
+   * - late_reference, the full transient calibration bench that is now residual
      - 1
      - 7.3
      - 439 s
@@ -357,7 +357,7 @@ signoff/tintap_core.toml -j 2` took about 3 minutes of wall time.
 
 The budget of 150 core-minutes and 30 minutes is not met. The residual
 bench in CI is again the full transient calibration, whose one run at tt
-in late_reference took 439 s, so its 62 runs will take about 450
+in the late-reference run took 439 s, so its 62 runs will take about 450
 core-minutes, and CI about an hour on 8 cores. A machine with 2 cores would
 not finish within CI's 120 minutes. The pending list holds this as
 ci_budget.
