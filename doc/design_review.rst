@@ -356,8 +356,10 @@ configuration and fails at the end. A separate run of `signoff run
 signoff/tintap_core.toml -j 2` took about 3 minutes of wall time.
 
 The budget of 150 core-minutes and 30 minutes is not met. The residual
-bench in CI is again the full transient calibration, whose one run at tt
-in the late-reference run took 439 s, so its 62 runs will take about 450
-core-minutes, and CI about an hour on 8 cores. A machine with 2 cores would
+bench in CI is again the full transient calibration. Its late-reference
+run at tt took 439 s in that CI, and eight runs at slow_cold and fast_hot
+took 380 to 400 s each on 8 busy cores (`signoff sim signoff/tintap.toml
+residual --corner fast_hot,slow_cold --samples 2 -j 8`), so its 63 runs will
+take about 410 core-minutes, and CI about an hour on 8 cores. A machine with 2 cores would
 not finish within CI's 120 minutes. The pending list holds this as
 ci_budget.
