@@ -26,7 +26,7 @@ The analog core uses sg13_hv devices on VDD (2.7 to 3.6 V), and the control logi
 
 The figures below come from the CI run of commit 32f41c5 on 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME), which ran `signoff run signoff/tintap.toml` and ended in SIGNOFF FAIL on the residual row. The interpolator, the replica and both mirrors are simulated as extracted from their layout (capacitance only) wherever a bench uses them, and every other block as its schematic with estimated wire loads. The Netlist column says which. Each row gives the worst value over its runs, with the range and the number of values beside it. The table is typed out by `scripts/results_table.py` from the run's `spec/values.csv`.
 
-In that run the residual rows and seed_boundary_dnl came from a bench that reads the residual at trim code 16 in DC, predicts the other trials from the nominal trim step, and decides every trial near the balance with the real comparator in one transient. It failed the residual row on 3 of 62 runs, twice from a wrong DC point and once from a transient that started in a second DC state of vi_amp, and so did its seed at fast_hot sample 16 of seed_boundary_dnl. That bench is now kept out of CI as residual_walk, and CI runs the full transient calibration bench again, with the logic in Icarus from reset release, the bench that also gives the late_reference_residual row. Its figures are not in this table. A run of it after the change at slow_cold and fast_hot, with two seeds each and the supply-crossing rows (`signoff sim signoff/tintap.toml residual --corner fast_hot,slow_cold --samples 2 -j 8`), met every residual row with −3.63 to 1.90 nA over 24 values and gave seed boundary DNL of −0.034 to 0.045 LSB. The residual_stretch row is printed and gates nothing.
+In that run the residual rows and seed_boundary_dnl came from a bench that reads the residual at trim code 16 in DC, predicts the other trials from the nominal trim step, and decides every trial near the balance with the real comparator in one transient. It failed the residual row on 3 of 62 runs, twice from a wrong DC point and once from a transient that started in a second DC state of vi_amp, and so did its seed at fast_hot sample 16 of seed_boundary_dnl. That bench is now kept out of CI as residual_walk, and CI runs the full transient calibration bench again, with the logic in Icarus from reset release, the bench that also gives the late_reference_residual row. Its figures are not in this table. A run of it after the change at slow_cold and fast_hot, with two seeds each and the supply-crossing rows (`signoff sim signoff/tintap.toml residual --corner fast_hot,slow_cold --samples 2 -j 8`), met every residual row with −3.63 to 1.90 nA over 24 values and gave seed boundary DNL of −0.034 to 0.045 LSB. The same at tt (`--corner tt`) gave −3.42 to 0.58 nA over two seeds, −2.96 to 0.22 nA on the supply-crossing rows and −2.94 to 0.17 nA with VREFP 40 us late. The residual_stretch row is printed and gates nothing.
 
 | Row | Worst | Range, count | Limit | Where the worst occurs | Netlist |
 |---|---|---|---|---|---|
