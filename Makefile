@@ -38,7 +38,7 @@ picture: layout
 	python3 scripts/plot_layout.py build/layout doc/core_layout.png
 
 # Measure LU.b and the wide-metal spacing on the drawn cells
-rules: venv
+rules: venv layout
 	python3 layout/check_rules.py $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # Type out the regular netlists

@@ -322,6 +322,17 @@ proc mirror_via {layer x y} {
     mirror_box $layer [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
+# Widen the span of one key in a dict of spans to take a value
+proc mirror_widen {name key value} {
+    upvar $name spans
+    if {[dict exists $spans $key]} {
+        lassign [dict get $spans $key] low high
+        dict set spans $key [list [expr {min($low, $value)}] [expr {max($high, $value)}]]
+    } else {
+        dict set spans $key [list $value $value]
+    }
+}
+
 # Draw one device cell and record its pins
 # jog moves the D and S risers outward, for devices whose D, G and S sit
 # closer than one line pitch.
@@ -473,12 +484,7 @@ proc mirror_draw_rows {cell rows ports} {
         foreach riser $risers {
             lassign $riser c net px py rx
             if {$c != $channel} continue
-            if {[dict exists $spans $net]} {
-                lassign [dict get $spans $net] low high
-                dict set spans $net [list [expr {min($low, $rx)}] [expr {max($high, $rx)}]]
-            } else {
-                dict set spans $net [list $rx $rx]
-            }
+            mirror_widen spans $net $rx
         }
         dict for {net span} $spans {
             if {[dict exists $trunk_x $net]} {
@@ -572,12 +578,7 @@ proc mirror_draw_rows {cell rows ports} {
                 [expr {$high + $half_line}] [expr {$ty + $half_line}]
             if {[dict exists $trunk_x $net]} {
                 mirror_via m3c $low $ty
-                if {[dict exists $trunk_span $net]} {
-                    lassign [dict get $trunk_span $net] a b
-                    dict set trunk_span $net [list [expr {min($a, $ty)}] [expr {max($b, $ty)}]]
-                } else {
-                    dict set trunk_span $net [list $ty $ty]
-                }
+                mirror_widen trunk_span $net $ty
             }
         }
     }
