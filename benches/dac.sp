@@ -25,10 +25,10 @@ iref 0 ibias pwl(0 0 2u 1u)
 rref 0 ibias 10meg
 
 * Release reset 50 us after the supplies, references and bias are valid
-* Clock and reset with 5 ns edges through 1 kohm
-vclk clk_source 0 pulse(0 {vdd_logic} 0 5n 5n 495n 1u)
-rclk clk_source clk 1k
-cclk clk 0 20f
+* Run the clock as a sine, since a pulse's corners are breakpoints that cost
+* about 25 time points an edge; the logic sees its crossings of VDD_LOGIC/2
+vclk clk 0 sin({vdd_logic/2} {vdd_logic/2} 1meg 0 0 -90)
+* Reset with a 5 ns edge through 1 kohm
 vreset reset_source 0 pwl(0 0 52.3u 0 52.305u {vdd_logic})
 rreset reset_source reset_n 1k
 creset reset_n 0 20f
@@ -80,12 +80,22 @@ xdac vdd vdd_logic 0 vrefp vrefn ibias vout comparator_out
 cload vout 0 10p
 rload vout 0 100k
 
+.tran 10n 212u 0 50n uic
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(cal_done) v(clk) v(reset_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) i(vdd)
-tran 10n 212u 0 50n uic
+* Power up at trtol 1, since looser tolerances stop some mismatch seeds of the
+* residual bench with "timestep too small" on the supply ramp
+stop when time > 4u
+run
+* Raise trtol to 3, as the residual bench does; a paused run of the .tran card
+* takes it up. ngspice cuts trtol to 1 in a circuit with XSPICE devices
+delete all
+set xtrtol=3
+resume
 wrdata dac.txt v(vout) v(cal_done) v(clk) v(reset_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) i(vdd)
 .endc
 .end

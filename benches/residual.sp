@@ -1,8 +1,11 @@
 Tintap calibration and residual bench
 
 .include $ROOT/circuits/coarse_mux.spice
+.include $ROOT/circuits/fine_mux.spice
 .include $ROOT/circuits/tintap_core.spice
+.include $ROOT/circuits/tintap.spice
 * Use KLU, since each resistor body of the extracted replica is a floating net
+* Start at reltol 1e-4; the control section loosens it after power-up
 .option method=gear reltol=1e-4 klu
 
 * Delay VREFP by reference_delay, and reset with it, for the late-reference run
@@ -28,10 +31,10 @@ iref 0 ibias pwl(0 0 2u 1u)
 rref 0 ibias 10meg
 
 * Release reset 50 us after the supplies, references and bias are valid
-* Clock and reset with 5 ns edges through 1 kohm
-vclk clk_source 0 pulse(0 {vdd_logic} 0 5n 5n 495n 1u)
-rclk clk_source clk 1k
-cclk clk 0 20f
+* Reset with a 5 ns edge through 1 kohm
+* Run the clock as a sine, since a pulse's corners are breakpoints that cost
+* about 25 time points an edge; the logic sees its crossings of VDD_LOGIC/2
+vclk clk 0 sin({vdd_logic/2} {vdd_logic/2} 1meg 0 0 -90)
 vreset reset_source 0 pwl(0 0 {shift+52.3u} 0 {shift+52.305u} {vdd_logic})
 rreset reset_source reset_n 1k
 creset reset_n 0 20f
@@ -67,27 +70,39 @@ ain [clk reset_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 com
 acontrol [d_clk d_reset d_in9 d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_comparator]
 + [d_coarse31 d_coarse30 d_coarse29 d_coarse28 d_coarse27 d_coarse26 d_coarse25 d_coarse24 d_coarse23 d_coarse22 d_coarse21 d_coarse20 d_coarse19 d_coarse18 d_coarse17 d_coarse16 d_coarse15 d_coarse14 d_coarse13 d_coarse12 d_coarse11 d_coarse10 d_coarse9 d_coarse8 d_coarse7 d_coarse6 d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_fine31 d_fine30 d_fine29 d_fine28 d_fine27 d_fine26 d_fine25 d_fine24 d_fine23 d_fine22 d_fine21 d_fine20 d_fine19 d_fine18 d_fine17 d_fine16 d_fine15 d_fine14 d_fine13 d_fine12 d_fine11 d_fine10 d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_centre d_run d_enable d_zero d_latch d_done] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tintap_ctrl.vvp"]
-aout [d_coarse31 d_coarse30 d_coarse29 d_coarse28 d_coarse27 d_coarse26 d_coarse25 d_coarse24 d_coarse23 d_coarse22 d_coarse21 d_coarse20 d_coarse19 d_coarse18 d_coarse17 d_coarse16 d_coarse15 d_coarse14 d_coarse13 d_coarse12 d_coarse11 d_coarse10 d_coarse9 d_coarse8 d_coarse7 d_coarse6 d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_centre d_run d_enable d_zero d_latch d_done]
-+ [coarse_select31 coarse_select30 coarse_select29 coarse_select28 coarse_select27 coarse_select26 coarse_select25 coarse_select24 coarse_select23 coarse_select22 coarse_select21 coarse_select20 coarse_select19 coarse_select18 coarse_select17 coarse_select16 coarse_select15 coarse_select14 coarse_select13 coarse_select12 coarse_select11 coarse_select10 coarse_select9 coarse_select8 coarse_select7 coarse_select6 coarse_select5 coarse_select4 coarse_select3 coarse_select2 coarse_select1 coarse_select0 trim4 trim3 trim2 trim1 trim0 centre run bias_enable auto_zero latch cal_done] logic_output
+aout [d_coarse31 d_coarse30 d_coarse29 d_coarse28 d_coarse27 d_coarse26 d_coarse25 d_coarse24 d_coarse23 d_coarse22 d_coarse21 d_coarse20 d_coarse19 d_coarse18 d_coarse17 d_coarse16 d_coarse15 d_coarse14 d_coarse13 d_coarse12 d_coarse11 d_coarse10 d_coarse9 d_coarse8 d_coarse7 d_coarse6 d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_fine31 d_fine30 d_fine29 d_fine28 d_fine27 d_fine26 d_fine25 d_fine24 d_fine23 d_fine22 d_fine21 d_fine20 d_fine19 d_fine18 d_fine17 d_fine16 d_fine15 d_fine14 d_fine13 d_fine12 d_fine11 d_fine10 d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_centre d_run d_enable d_zero d_latch d_done]
++ [coarse_select31 coarse_select30 coarse_select29 coarse_select28 coarse_select27 coarse_select26 coarse_select25 coarse_select24 coarse_select23 coarse_select22 coarse_select21 coarse_select20 coarse_select19 coarse_select18 coarse_select17 coarse_select16 coarse_select15 coarse_select14 coarse_select13 coarse_select12 coarse_select11 coarse_select10 coarse_select9 coarse_select8 coarse_select7 coarse_select6 coarse_select5 coarse_select4 coarse_select3 coarse_select2 coarse_select1 coarse_select0 fine_select31 fine_select30 fine_select29 fine_select28 fine_select27 fine_select26 fine_select25 fine_select24 fine_select23 fine_select22 fine_select21 fine_select20 fine_select19 fine_select18 fine_select17 fine_select16 fine_select15 fine_select14 fine_select13 fine_select12 fine_select11 fine_select10 fine_select9 fine_select8 fine_select7 fine_select6 fine_select5 fine_select4 fine_select3 fine_select2 fine_select1 fine_select0 trim4 trim3 trim2 trim1 trim0 centre run bias_enable auto_zero latch cal_done] logic_output
 .model logic_output dac_bridge(out_low=0 out_high={vdd_logic} out_undef={vdd_logic/2} input_load=1f t_rise=1n t_fall=1n)
 ccal_done cal_done 0 20f
 
-* Core without buffer and fine multiplexer
-xcore vdd vdd_logic 0 vrefp vrefn ibias vsw ib_buf comparator_out ib t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
+* Whole circuit with the output load
+xdac vdd vdd_logic 0 vrefp vrefn ibias vout comparator_out
 + trim0 trim1 trim2 trim3 trim4 centre run bias_enable auto_zero latch
-+ coarse_select0 coarse_select1 coarse_select2 coarse_select3 coarse_select4 coarse_select5 coarse_select6 coarse_select7 coarse_select8 coarse_select9 coarse_select10 coarse_select11 coarse_select12 coarse_select13 coarse_select14 coarse_select15 coarse_select16 coarse_select17 coarse_select18 coarse_select19 coarse_select20 coarse_select21 coarse_select22 coarse_select23 coarse_select24 coarse_select25 coarse_select26 coarse_select27 coarse_select28 coarse_select29 coarse_select30 coarse_select31 tintap_core
++ coarse_select0 coarse_select1 coarse_select2 coarse_select3 coarse_select4 coarse_select5 coarse_select6 coarse_select7 coarse_select8 coarse_select9 coarse_select10 coarse_select11 coarse_select12 coarse_select13 coarse_select14 coarse_select15 coarse_select16 coarse_select17 coarse_select18 coarse_select19 coarse_select20 coarse_select21 coarse_select22 coarse_select23 coarse_select24 coarse_select25 coarse_select26 coarse_select27 coarse_select28 coarse_select29 coarse_select30 coarse_select31
++ fine_select0 fine_select1 fine_select2 fine_select3 fine_select4 fine_select5 fine_select6 fine_select7 fine_select8 fine_select9 fine_select10 fine_select11 fine_select12 fine_select13 fine_select14 fine_select15 fine_select16 fine_select17 fine_select18 fine_select19 fine_select20 fine_select21 fine_select22 fine_select23 fine_select24 fine_select25 fine_select26 fine_select27 fine_select28 fine_select29 fine_select30 fine_select31 tintap
+rload vout 0 100k
+cload vout 0 10p
 
-* Stand in for the buffer's bias diode
-rbuffer_bias vdd ib_buf 1meg
+* Hold the step at 250 ns or less, so each clock half-cycle holds a time point
+.tran 10n {shift+147u} 0 250n uic
 
 .control
 set num_threads=1
 * Save the sense path device currents, since the core holds no ammeter
-save v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vrefp) v(vrefn) v(xcore.top) v(ib) v(xcore.ct) v(t31)
-+ v(xcore.c1) v(xcore.c15) v(xcore.c16) v(xcore.c30) v(xcore.c31)
-+ @n.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] @n.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids] @n.xcore.xsense.xsense1.nr1[ibody]
-let stop = shift + 147e-6
-tran 10n $&stop 0 50n uic
+save v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vrefp) v(vrefn) v(xdac.xcore.top) v(xdac.ib) v(xdac.xcore.ct) v(xdac.t31)
++ v(xdac.xcore.c1) v(xdac.xcore.c15) v(xdac.xcore.c16) v(xdac.xcore.c30) v(xdac.xcore.c31)
++ @n.xdac.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] @n.xdac.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids] @n.xdac.xcore.xsense.xsense1.nr1[ibody]
+* Power up at reltol 1e-4 and trtol 1, since looser tolerances stop some
+* seeds with "timestep too small" on the supply ramp
+stop when time > 4u
+run
+* Loosen reltol to 1e-3 and trtol to 3; a paused run of the .tran card takes
+* them up. ngspice cuts trtol to 1 in a circuit with XSPICE devices, and 7
+* stopped one seed in a comparator decision
+delete all
+option reltol=1e-3
+set xtrtol=3
+resume
 
 * Check that calibration ended before the taps are read
 let threshold = vecmax(v(cal_done)) / 2
@@ -119,11 +134,11 @@ let tap31_from = shift + 146e-6
 let tap31_to = shift + 147e-6
 * Take the residual from IB into CT, where ibody counts the other way
 * PSP reports ids unsigned when the channel runs source to drain, so the switch voltage gives its direction
-let direction = 2 * ((v(ib) - v(xcore.ct)) ge 0) - 1
-let residual = direction * (@n.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] + @n.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids]) - @n.xcore.xsense.xsense1.nr1[ibody]
+let direction = 2 * ((v(xdac.ib) - v(xdac.xcore.ct)) ge 0) - 1
+let residual = direction * (@n.xdac.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] + @n.xdac.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids]) - @n.xdac.xcore.xsense.xsense1.nr1[ibody]
 let lsb = (v(vrefp) - v(vrefn)) / 1024
-let span = v(xcore.top) - v(ib)
-let fine31 = v(t31) - v(ib)
+let span = v(xdac.xcore.top) - v(xdac.ib)
+let fine31 = v(xdac.t31) - v(xdac.ib)
 meas tran residual_tap0 avg residual from=$&tap0_from to=$&tap0_to
 meas tran residual_tap16 avg residual from=$&tap16_from to=$&tap16_to
 meas tran residual_tap31 avg residual from=$&tap31_from to=$&tap31_to
@@ -147,12 +162,12 @@ echo "span_error_pct = $&span_error"
 meas tran fine_bottom avg fine31 from=$&tap0_from to=$&tap0_to
 meas tran fine_middle avg fine31 from=$&tap16_from to=$&tap16_to
 meas tran fine_top avg fine31 from=$&tap31_from to=$&tap31_to
-meas tran unit_bottom avg v(xcore.c1) from=$&tap0_from to=$&tap0_to
+meas tran unit_bottom avg v(xdac.xcore.c1) from=$&tap0_from to=$&tap0_to
 meas tran base_bottom avg v(vrefn) from=$&tap0_from to=$&tap0_to
-meas tran unit_middle avg v(xcore.c16) from=$&tap16_from to=$&tap16_to
-meas tran base_middle avg v(xcore.c15) from=$&tap16_from to=$&tap16_to
-meas tran unit_top avg v(xcore.c31) from=$&tap31_from to=$&tap31_to
-meas tran base_top avg v(xcore.c30) from=$&tap31_from to=$&tap31_to
+meas tran unit_middle avg v(xdac.xcore.c16) from=$&tap16_from to=$&tap16_to
+meas tran base_middle avg v(xdac.xcore.c15) from=$&tap16_from to=$&tap16_to
+meas tran unit_top avg v(xdac.xcore.c31) from=$&tap31_from to=$&tap31_to
+meas tran base_top avg v(xdac.xcore.c30) from=$&tap31_from to=$&tap31_to
 let dnl_bottom = (unit_bottom - base_bottom - fine_bottom) / lsb_mid - 1
 let dnl_middle = (unit_middle - base_middle - fine_middle) / lsb_mid - 1
 let dnl_top = (unit_top - base_top - fine_top) / lsb_mid - 1
@@ -162,6 +177,6 @@ echo "residual: boundary 511 to 512"
 echo "boundary_dnl_lsb = $&dnl_middle"
 echo "residual: boundary 991 to 992"
 echo "boundary_dnl_lsb = $&dnl_top"
-rusage cputime
+rusage all
 .endc
 .end

@@ -146,31 +146,37 @@ CPU time.
      - The 60 residual seeds took 273 of 307 core-minutes, so CI took 38
        to 43 minutes on 8 cores and would not land on 2 cores.
      - CI misses its time aim and may not land on a small machine.
-     - Not fixed. A bench that reads the residual in DC at trim code 16,
-       predicts the other trials from the nominal trim step, decides every
-       trial predicted within 5 nA of the balance with the real comparator
-       in one transient that plays the logic's 12-cycle steps, and reads
-       the taps after holds of 10, 6 and 6 us, was built and run in CI of
-       commit 32f41c5. It took 218 s a seed there, not the 95 s the budget
-       allows, and failed the residual row on 3 of 62 runs, twice from a
-       wrong DC point and once from a start in the second state of vi_amp.
-       It is kept as residual_walk in `extra/tintap_extra.toml`, and CI
-       runs the full transient calibration bench again.
-     - CPU time below; residual_walk and ci_budget in the pending list.
+     - The residual bench is again the full transient calibration with the
+       logic in Icarus, made cheaper where its time went. Each corner of
+       the pulse clock was a breakpoint worth about 25 time points, so
+       the clock is now a sine, and the step is held at 250 ns. The bench
+       powers up at reltol 1e-4 and trtol 1, then resumes at reltol 1e-3
+       and trtol 3. ngspice cuts trtol to 1 in any circuit with XSPICE
+       devices; looser tolerances on the supply ramp stopped 7 of 30
+       seeds, and trtol 7 after it stopped one seed in a comparator
+       decision. A run at tt took 18,539 time points before
+       and about 2,600 now. The dac bench takes the same clock and
+       trtol. The DC-walk bench of
+       commit 32f41c5 (218 s a seed, 3 of 62 runs wrong) stays out of
+       CI as residual_walk. The failure notes "Residual bench time
+       points on the clock" and "Power-up steps at loose tolerances"
+       give the runs.
+     - CPU time below; residual_walk in the pending list.
    * - T3
      - The residual bench had neither the fine multiplexer nor the buffer
        input, so IB carried about 0.33 pF instead of about 0.5 pF and the
        sense time constant was understated.
      - Makes the residual row optimistic.
-     - Open in CI. residual_walk simulates the whole circuit with the
-       logic's outputs played from sources, so IB and the taps carry the
-       fine multiplexer and the buffer input, and prints the sense time
-       constant from the impedance at IB with the run switch open: 0.60
-       to 0.69 us at slow_cold (runs of `signoff sim signoff/tintap.toml
+     - The residual bench simulates the whole circuit: the fine
+       multiplexer driven by the logic, the buffer with its own bias and
+       the 10 pF and 100 kohm load, so IB and the taps carry what they
+       carry in the product. The sense time constant with this load, from
+       the impedance at IB with the run switch open, was 0.60 to 0.69 us
+       at slow_cold in residual_walk (`signoff sim signoff/tintap.toml
        residual --corner slow_cold --samples 2` while it was the residual
        bench), so the 8 us sense phase holds at least 11 time constants.
-       The bench in CI still has the core alone.
-     - residual_walk, pending.
+       No SAR phase was shortened.
+     - residual in CI, 20 seeds at every corner.
    * - T4
      - model_agreement compares model and transistors at nominal, where
        every boundary DNL is near zero, so a model without its mismatch
