@@ -313,12 +313,13 @@ recorded target.
 CPU time
 --------
 
-The times below come from the CI run of commit 32f41c5 on 2026-12-25
-(`bash .ci/run` on a clean clone with an empty HOME, 8 cores), in which the
-residual row ran on the DC-walk bench. `.ci/run` printed a wall time of
-39 minutes and 266 core-minutes of CPU, summed over every process that
-`make test` started. Each bench's share is the sum of its runs' times,
-each taken from its deck and log timestamps while all 8 cores were busy.
+The times below come from the CI run of commit 70e9d43 on 2026-12-25
+(`bash .ci/run` on a clean clone with an empty HOME, 8 cores). `.ci/run`
+printed a wall time of 20 minutes and 137 core-minutes of CPU, summed over
+every process that `make test` started, against the aims of 30 minutes and
+150 core-minutes. The benches' runs sum to 136 core-minutes; extraction,
+LVS, DRC, the layout and the unit tests take the rest. Each bench's share is the sum of its runs' times, each
+taken from its deck and log timestamps while all 8 cores were busy.
 
 .. list-table::
    :header-rows: 1
@@ -327,45 +328,44 @@ each taken from its deck and log timestamps while all 8 cores were busy.
      - Runs
      - Core-minutes
      - Longest run
-   * - residual (DC walk, now residual_walk)
-     - 62
-     - 225.0
-     - 508 s, mean 218 s
+   * - residual
+     - 63
+     - 112.3
+     - 117 s, mean 107 s
    * - dac
      - 3
-     - 28.7
-     - 585 s
-   * - late_reference, the full transient calibration bench that is now residual
-     - 1
-     - 7.3
-     - 439 s
+     - 13.6
+     - 287 s
    * - stress
      - 3
-     - 3.6
-     - 83 s
+     - 3.0
+     - 74 s
    * - startup
      - 5
-     - 2.8
-     - 35 s
+     - 2.4
+     - 33 s
    * - vi_loop
      - 5
-     - 2.3
-     - 32 s
-   * - rail_loop and buffer_loop
-     - 8
+     - 1.7
+     - 24 s
+   * - rail_loop, buffer_loop and the buffer fault
+     - 9
      - 0.1
      - 2 s
+   * - core (drawn core configuration)
+     - 3
+     - 2.7
+     - 61 s
 
-The core configuration was not run in that CI, because the Makefile then
-stopped at the first configuration that failed. It now runs every
-configuration and fails at the end. A separate run of `signoff run
-signoff/tintap_core.toml -j 2` took about 3 minutes of wall time.
-
-The budget of 150 core-minutes and 30 minutes is not met. The residual
-bench in CI is again the full transient calibration. Its late-reference
-run at tt took 439 s in that CI, and eight runs at slow_cold and fast_hot
-took 380 to 400 s each on 8 busy cores (`signoff sim signoff/tintap.toml
-residual --corner fast_hot,slow_cold --samples 2 -j 8`), so its 63 runs will
-take about 410 core-minutes, and CI about an hour on 8 cores. A machine with 2 cores would
-not finish within CI's 120 minutes. The pending list holds this as
-ci_budget.
+Before the changes of case T2, the CI run of commit 32f41c5 took 39
+minutes and 266 core-minutes with the DC-walk residual bench (218 s a
+seed), and the CI run of commit fd88091, with the full transient residual
+bench of the first landing (380 to 440 s a seed), took 60 minutes and 420
+core-minutes and ended in SIGNOFF FAIL on a row of its spec group that the
+kept end of its log does not name. Every row outside the residual bench
+met at every corner and crossing row when that commit was run again here
+(`signoff sim signoff/tintap.toml dac vi_loop rail_loop startup stress
+buffer_loop --corner tt,slow_cold,fast_hot`), and so did the three residual
+crossing rows; its 60 residual seeds were not run again. At 137
+core-minutes, a machine with 2 cores needs about 70 minutes of
+simulation, within CI's 120 minutes.

@@ -30,7 +30,7 @@ def main(source, target):
     lower.set_ylabel("End-point error (LSB)")
     lower.set_xlabel("Code")
     lower.grid(True)
-    figure.suptitle("Tintap transfer at sampled codes, tt, schematic")
+    figure.suptitle("Tintap transfer at sampled codes, tt, with the extracted core")
     figure.tight_layout()
     Path(target).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(target, dpi=80)

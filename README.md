@@ -24,31 +24,31 @@ The analog core uses sg13_hv devices on VDD (2.7 to 3.6 V), and the control logi
 
 ## Results
 
-The figures below come from the CI run of commit 32f41c5 on 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME), which ran `signoff run signoff/tintap.toml` and ended in SIGNOFF FAIL on the residual row. The interpolator, the replica and both mirrors are simulated as extracted from their layout (capacitance only) wherever a bench uses them, and every other block as its schematic with estimated wire loads. The Netlist column says which. Each row gives the worst value over its runs, with the range and the number of values beside it. The table is typed out by `scripts/results_table.py` from the run's `spec/values.csv`.
+The figures below come from the CI run of commit 70e9d43 on 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), which ran `signoff run` on both configurations and ended in SIGNOFF OPEN for the whole circuit, with only the rows of the model, the logic bench and the logic flow open, and SIGNOFF PASS for the drawn core. The interpolator, the replica and both mirrors are simulated as extracted from their layout (capacitance only) wherever a bench uses them, and every other block as its schematic with estimated wire loads. The Netlist column says which. Each row gives the worst value over its runs, with the range and the number of values beside it. The table is typed out by `scripts/results_table.py` from the run's `spec/values.csv`.
 
-In that run the residual rows and seed_boundary_dnl came from a bench that reads the residual at trim code 16 in DC, predicts the other trials from the nominal trim step, and decides every trial near the balance with the real comparator in one transient. It failed the residual row on 3 of 62 runs, twice from a wrong DC point and once from a transient that started in a second DC state of vi_amp, and so did its seed at fast_hot sample 16 of seed_boundary_dnl. That bench is now kept out of CI as residual_walk, and CI runs the full transient calibration bench again, with the logic in Icarus from reset release, the bench that also gives the late_reference_residual row. Its figures are not in this table. A run of it after the change at slow_cold and fast_hot, with two seeds each and the supply-crossing rows (`signoff sim signoff/tintap.toml residual --corner fast_hot,slow_cold --samples 2 -j 8`), met every residual row with −3.63 to 1.90 nA over 24 values and gave seed boundary DNL of −0.034 to 0.045 LSB. The same at tt (`--corner tt`) gave −3.42 to 0.58 nA over two seeds, −2.96 to 0.22 nA on the supply-crossing rows and −2.94 to 0.17 nA with VREFP 40 us late. The residual_stretch row is printed and gates nothing.
+The residual rows and seed_boundary_dnl come from the residual bench, one mismatch seed a run: the whole circuit with the logic in Icarus, from a supply ramp through the complete calibration to the residual at coarse taps 0, 16 and 31, with the boundary steps formed from each seed's coarse taps and interpolator span. It powers up at reltol 1e-4 and trtol 1 and resumes at reltol 1e-3 and trtol 3 after 4 us, and its clock is a sine, which the design review explains. The residual_stretch row is printed and gates nothing.
 
 | Row | Worst | Range, count | Limit | Where the worst occurs | Netlist |
 |---|---|---|---|---|---|
-| function_typical | -0.0445 LSB | -0.0445 to 0.0161 LSB, 9 | ±1 LSB | tt | schematic with extracted core |
-| function | -0.0479 LSB | -0.0479 to 0.0209 LSB, 26 | ±1 LSB | fast_hot | schematic with extracted core |
-| residual | 509.8 nA | -91.75 to 509.8 nA, 180 | ±10 nA | tt sample 1 | schematic with extracted core |
-| residual_stretch (stretch) | 509.8 nA | -91.75 to 509.8 nA, 180 | ±4 nA | tt sample 1 | schematic with extracted core |
+| function_typical | -0.0456 LSB | -0.0456 to 0.0164 LSB, 9 | ±1 LSB | tt | schematic with extracted core |
+| function | -0.0478 LSB | -0.0478 to 0.0213 LSB, 27 | ±1 LSB | fast_hot | schematic with extracted core |
+| residual | -6.156 nA | -6.156 to 4.598 nA, 180 | ±10 nA | slow_cold sample 15 | schematic with extracted core |
+| residual_stretch (stretch) | -6.156 nA | -6.156 to 4.598 nA, 180 | ±4 nA | slow_cold sample 15 | schematic with extracted core |
 | boundary_dnl_bottom | -0.0188 LSB | -0.0188 to -0.0052 LSB, 3 | ±0.5 LSB | fast_hot | schematic with extracted core |
-| boundary_dnl_middle | 0.0258 LSB | 0.0247 to 0.0258 LSB, 3 | ±0.5 LSB | fast_hot | schematic with extracted core |
-| boundary_dnl_top | 0.0236 LSB | 0.017 to 0.0236 LSB, 3 | ±0.5 LSB | slow_cold | schematic with extracted core |
-| calibration | 77.42 cycles | 77.41 to 77.42 cycles, 3 | ≤ 100 cycles | tt | schematic with extracted core |
-| settling | 1.722 us | 1.246 to 1.722 us, 6 | ≤ 5 us | tt | schematic with extracted core |
+| boundary_dnl_middle | 0.0258 LSB | 0.0251 to 0.0258 LSB, 3 | ±0.5 LSB | slow_cold | schematic with extracted core |
+| boundary_dnl_top | 0.0237 LSB | 0.0174 to 0.0237 LSB, 3 | ±0.5 LSB | slow_cold | schematic with extracted core |
+| calibration | 77.73 cycles | 77.7 to 77.73 cycles, 3 | ≤ 100 cycles | slow_cold | schematic with extracted core |
+| settling | 1.824 us | 1.248 to 1.824 us, 6 | ≤ 5 us | slow_cold | schematic with extracted core |
 | buffer_phase_margin | 70.92 deg | 70.92 to 81.13 deg, 9 | ≥ 55 deg | fast_hot | schematic |
 | vi_phase_margin | 65.49 deg | 65.49 to 76.35 deg, 3 | ≥ 55 deg | fast_hot | schematic with extracted core |
 | rail_phase_margin | 79.61 deg | 79.61 to 89.24 deg, 9 | ≥ 55 deg | tt | schematic |
 | startup | 22.44 us | 15.65 to 22.44 us, 3 | ≤ 50 us | slow_cold | schematic with extracted core |
 | supply_current | 39.38 uA | 39.38 to 39.38 uA, 1 | ≤ 80 uA | tt | schematic with extracted core |
 | gate_stress | 3.042 V | 2.167 to 3.042 V, 18 | ≤ 3.3 V | fast_hot | schematic with extracted core |
-| seed_boundary_dnl | -0.4115 LSB | -0.4115 to 0.3803 LSB, 180 | ±0.5 LSB | fast_hot sample 16 | schematic with extracted core |
-| late_reference_residual | -2.937 nA | -2.937 to 0.1659 nA, 3 | ±10 nA | tt reference_delay=40u | schematic with extracted core |
-| residual_hot_low_supply | 3.725 nA | 0.2705 to 3.725 nA, 3 | ±10 nA | fast_hot vdd=2.7 | schematic with extracted core |
-| residual_cold_high_supply | 3.382 nA | 0.861 to 3.382 nA, 3 | ±10 nA | slow_cold vdd=3.6 | schematic with extracted core |
+| seed_boundary_dnl | 0.1271 LSB | -0.06244 to 0.1271 LSB, 180 | ±0.5 LSB | slow_cold sample 19 | schematic with extracted core |
+| late_reference_residual | -3.026 nA | -3.026 to 0.2879 nA, 3 | ±10 nA | tt reference_delay=40u | schematic with extracted core |
+| residual_hot_low_supply | -3.443 nA | -3.443 to 0.1849 nA, 3 | ±10 nA | fast_hot vdd=2.7 | schematic with extracted core |
+| residual_cold_high_supply | -2.708 nA | -2.708 to 1.902 nA, 3 | ±10 nA | slow_cold vdd=3.6 | schematic with extracted core |
 | vi_phase_margin_hot_low_supply | 65.51 deg | 65.51 to 65.51 deg, 1 | ≥ 55 deg | fast_hot vdd=2.7 | schematic with extracted core |
 | vi_phase_margin_cold_high_supply | 76.42 deg | 76.42 to 76.42 deg, 1 | ≥ 55 deg | slow_cold vdd=3.6 | schematic with extracted core |
 | buffer_phase_margin_hot_low_supply | 70.39 deg | 70.39 to 76.74 deg, 3 | ≥ 55 deg | fast_hot vdd=2.7 | schematic |
@@ -56,7 +56,7 @@ In that run the residual rows and seed_boundary_dnl came from a bench that reads
 | startup_hot_low_supply | 16.13 us | 16.13 to 16.13 us, 1 | ≤ 50 us | fast_hot vdd=2.7 | schematic with extracted core |
 | startup_cold_high_supply | 21.11 us | 21.11 to 21.11 us, 1 | ≤ 50 us | slow_cold vdd=3.6 | schematic with extracted core |
 
-The drawn core's own configuration did not run in that CI, because the Makefile then stopped at the first failing configuration. `signoff run signoff/tintap_core.toml -j 2` on this landing's layout (2026-12-25, after the CI run) gives SIGNOFF PASS, with zero DRC errors and an LVS match for all four cells, the planted layout fault caught by lvs, and:
+The drawn core's configuration, in the same CI run, gave SIGNOFF PASS, with zero DRC errors and an LVS match for all four cells, the planted layout fault caught by lvs, and:
 
 | Row | Worst | Range, count | Limit | Where the worst occurs | Netlist |
 |---|---|---|---|---|---|
@@ -69,7 +69,7 @@ Supply and temperature crossings are the rows named hot_low_supply and cold_high
 
 ![Transfer curve at sampled codes](doc/transfer.png)
 
-The plot shows VOUT and its end-point error at the sampled codes, from the dac bench at tt in the first landing's CI run, on the schematic.
+The plot shows VOUT and its end-point error at the sampled codes, from the dac bench at tt in the CI run of commit 70e9d43, with the extracted core.
 
 ## Layout
 
