@@ -60,7 +60,7 @@ crossings: venv rtl layout
 # Measure the comparator and V-to-I offsets over mismatch seeds, outside CI
 finds: venv rtl layout
 	signoff sim extra/tintap_extra.toml comparator_offset --corner tt,fast_hot --samples 8 -j $(JOBS) --out build/finds/comparator
-	signoff sim extra/tintap_extra.toml vi_offset --corner tt --samples 20 -j $(JOBS) --out build/finds/vi
+	signoff sim extra/tintap_extra.toml vi_offset --corner tt --samples 60 -j $(JOBS) --out build/finds/vi
 
 # Run the unit tests, then every sign-off configuration
 test: pytest layout rules signoff

@@ -87,9 +87,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(cal_done) v(clk) v(reset_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) i(vdd)
-* Power up at trtol 1, since looser tolerances stop some mismatch seeds of the
-* residual bench with "timestep too small" on the supply ramp
-stop when time > 4u
+* Power up at trtol 1 until the bias has settled, since looser tolerances stop
+* some mismatch seeds of the residual bench with "timestep too small"
+stop when time > 20u
 run
 * Raise trtol to 3, as the residual bench does; a paused run of the .tran card
 * takes it up. ngspice cuts trtol to 1 in a circuit with XSPICE devices

@@ -92,9 +92,10 @@ set num_threads=1
 save v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vrefp) v(vrefn) v(xdac.xcore.top) v(xdac.ib) v(xdac.xcore.ct) v(xdac.t31)
 + v(xdac.xcore.c1) v(xdac.xcore.c15) v(xdac.xcore.c16) v(xdac.xcore.c30) v(xdac.xcore.c31)
 + @n.xdac.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] @n.xdac.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids] @n.xdac.xcore.xsense.xsense1.nr1[ibody]
-* Power up at reltol 1e-4 and trtol 1, since looser tolerances stop some
-* seeds with "timestep too small" on the supply ramp
-stop when time > 4u
+* Power up at reltol 1e-4 and trtol 1 until the bias has settled, since looser
+* tolerances stop some seeds with "timestep too small" on the supply ramp,
+* and one crossing at 4.9 us
+stop when time > 20u
 run
 * Loosen reltol to 1e-3 and trtol to 3; a paused run of the .tran card takes
 * them up. ngspice cuts trtol to 1 in a circuit with XSPICE devices, and 7

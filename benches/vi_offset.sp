@@ -1,18 +1,19 @@
 V-to-I amplifier offset
-* power the core
-vdd vdd 0 {vdd}
-vlogic vdd_logic 0 {vdd_logic}
+* power the core in 2 us
+* Start from zero, since the operating point has a second state of vi_amp
+vdd vdd 0 pwl(0 0 2u {vdd})
+vlogic vdd_logic 0 pwl(0 0 2u {vdd_logic})
 
 * feed the references
-vrefp_source refp_source 0 1.3
+vrefp_source refp_source 0 pwl(0 0 2u 1.3)
 rrefp refp_source vrefp 100
 crefp vrefp 0 100p
-vrefn_source refn_source 0 0.3
+vrefn_source refn_source 0 pwl(0 0 2u 0.3)
 rrefn refn_source vrefn 100
 crefn vrefn 0 100p
 
 * feed the bias current
-ibias 0 ibias dc 1u
+ibias 0 ibias pwl(0 0 2u 1u)
 ribias ibias 0 10meg
 
 * bias the blocks, spare sinks to vdd
@@ -51,21 +52,23 @@ xnmirror 0 o2 t0 trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 centre_on trim_off
 * Use KLU, since each resistor body of the extracted replica is a floating net
 .option method=gear reltol=1e-4 klu
 
-* seed the loop
-* Without it, gmin stepping from zero stalls on the 1024 replica units.
-.nodeset v(x)=1.3 v(xvi.gate)=1.85 v(d0)=2.2 v(vcas)=2.1
 
 .control
 set num_threads=1
 
-* solve the operating point
-op
-echo "progress: operating point done"
+* power up and settle
+save v(x) v(vrefp) v(vsw) i(vmeter1)
+tran 10n 60u 0 250n uic
+echo "progress: power-up done"
 
-* report the offset of x against vrefp
-let interp_current = i(vmeter1)*1e9
-let offset = (v(x) - v(vrefp))*1000
-echo "progress: switch rail $&v(vsw) V, interpolator current $&interp_current nA"
-echo "offset_mv = $&offset"
+* report the offset of x against vrefp, settled
+let error = v(x) - v(vrefp)
+meas tran offset avg error from=50u to=60u
+meas tran interp_average avg i(vmeter1) from=50u to=60u
+meas tran rail avg v(vsw) from=50u to=60u
+let offset_mv = offset * 1000
+let interp_current = interp_average * 1e9
+echo "progress: switch rail $&rail V, interpolator current $&interp_current nA"
+echo "offset_mv = $&offset_mv"
 .endc
 .end

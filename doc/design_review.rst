@@ -150,8 +150,8 @@ CPU time.
        logic in Icarus, made cheaper where its time went. Each corner of
        the pulse clock was a breakpoint worth about 25 time points, so
        the clock is now a sine, and the step is held at 250 ns. The bench
-       powers up at reltol 1e-4 and trtol 1, then resumes at reltol 1e-3
-       and trtol 3. ngspice cuts trtol to 1 in any circuit with XSPICE
+       powers up at reltol 1e-4 and trtol 1 for 20 us, then resumes at
+       reltol 1e-3 and trtol 3. ngspice cuts trtol to 1 in any circuit with XSPICE
        devices; looser tolerances on the supply ramp stopped 7 of 30
        seeds, and trtol 7 after it stopped one seed in a comparator
        decision. A run at tt took 18,539 time points before

@@ -26,7 +26,7 @@ The analog core uses sg13_hv devices on VDD (2.7 to 3.6 V), and the control logi
 
 The figures below come from the CI run of commit 70e9d43 on 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), which ran `signoff run` on both configurations and ended in SIGNOFF OPEN for the whole circuit, with only the rows of the model, the logic bench and the logic flow open, and SIGNOFF PASS for the drawn core. The interpolator, the replica and both mirrors are simulated as extracted from their layout (capacitance only) wherever a bench uses them, and every other block as its schematic with estimated wire loads. The Netlist column says which. Each row gives the worst value over its runs, with the range and the number of values beside it. The table is typed out by `scripts/results_table.py` from the run's `spec/values.csv`.
 
-The residual rows and seed_boundary_dnl come from the residual bench, one mismatch seed a run: the whole circuit with the logic in Icarus, from a supply ramp through the complete calibration to the residual at coarse taps 0, 16 and 31, with the boundary steps formed from each seed's coarse taps and interpolator span. It powers up at reltol 1e-4 and trtol 1 and resumes at reltol 1e-3 and trtol 3 after 4 us, and its clock is a sine, which the design review explains. The residual_stretch row is printed and gates nothing.
+The residual rows and seed_boundary_dnl come from the residual bench, one mismatch seed a run: the whole circuit with the logic in Icarus, from a supply ramp through the complete calibration to the residual at coarse taps 0, 16 and 31, with the boundary steps formed from each seed's coarse taps and interpolator span. It powers up at reltol 1e-4 and trtol 1 and resumes at reltol 1e-3 and trtol 3 after 20 us, and its clock is a sine, which the design review explains. The residual_stretch row is printed and gates nothing.
 
 | Row | Worst | Range, count | Limit | Where the worst occurs | Netlist |
 |---|---|---|---|---|---|
