@@ -224,18 +224,25 @@ CPU time.
 Crossings
 ---------
 
-`make crossings` ran each block's shortest bench once at six crossings that
-the three corners miss, on 2026-12-25 with the drawn core extracted
-(`signoff sim extra/tintap_extra.toml stress rail_loop buffer_loop vi_loop
-startup residual --corner ... --samples 2 -j 6`). The residual column comes
-from the DC-walk bench, then named residual and now kept out of CI as
-residual_walk, before its run-switch and latch edges were slowed. Every bench converged except where the
-table says otherwise. The crossings are ss at -40 C and 3.6 V
-(ss_cold_high), ff at 85 C and 2.7 V (ff_hot_low), ss MOS with bcs passives
-at 85 C and 2.7 V (ss_bcs_hot), ff MOS with wcs passives at -40 C and 3.6 V
-(ff_wcs_cold), sf at -40 C and 3.6 V (sf_cold_high) and fs at -40 C and
-2.7 V (fs_cold_low). Residual figures are over two mismatch seeds and taps
-0, 16 and 31.
+`make crossings` ran each block's shortest bench at six crossings that the
+three corners miss, with the drawn core extracted, on 2026-12-25 (commit
+c4479a7; `signoff sim extra/tintap_extra.toml stress rail_loop buffer_loop
+vi_loop startup residual --corner ... --samples 2 -j 4`, 156 runs, about 90
+core-minutes). Each figure is the worst over the nominal run, two mismatch
+seeds and the supply rows at 2.7 V and 3.6 V where the bench has them. The
+crossings are ss at -40 C and 3.6 V (ss_cold_high), ff at 85 C and 2.7 V
+(ff_hot_low), ss MOS with bcs passives at 85 C and 2.7 V (ss_bcs_hot), ff
+MOS with wcs passives at -40 C and 3.6 V (ff_wcs_cold), sf at -40 C and 3.6 V
+(sf_cold_high) and fs at -40 C and 2.7 V (fs_cold_low).
+
+Every bench converged at every crossing but one: the residual bench, which
+then paused its tight tolerances at 4 us, stopped at fs_cold_low with 3.6 V
+on "timestep too small" at 4.9 us. The residual columns therefore come from
+the bench as it is now, which holds them for 20 us, run again at the same
+crossings on commit d0c9a02 (`signoff sim extra/tintap_extra.toml residual
+--corner ... --samples 2 -j 8`, 30 runs, 57 core-minutes), where every run
+converged. Residual figures are over taps 0, 16 and 31 of two mismatch
+seeds, or of the nominal run at 2.7 V, at 3.6 V and with VREFP 40 us late.
 
 .. list-table::
    :header-rows: 1
@@ -247,65 +254,64 @@ at 85 C and 2.7 V (ss_bcs_hot), ff MOS with wcs passives at -40 C and 3.6 V
      - vi margin
      - startup
      - residual
+     - residual, supply rows and late VREFP
      - seed boundary DNL
    * - ss_cold_high
-     - 2.995 V
-     - 79.9 deg
-     - 75.3 deg
+     - 2.999 V
+     - 79.7 deg
+     - 74.4 deg
      - 76.4 deg
-     - 21.1 us
-     - -2.83 to 1.85 nA
-     - -0.139 to -0.049 LSB
+     - 22.4 us
+     - -3.23 to 2.25 nA
+     - -2.79 to 1.88 nA
+     - -0.031 to 0.050 LSB
    * - ff_hot_low
-     - 3.042 V
-     - 80.5 deg
-     - 70.4 deg
+     - 3.043 V
+     - 80.3 deg
+     - 69.7 deg
      - 65.5 deg
      - 16.1 us
-     - -0.53 to 3.79 nA; the 2.7 V row at this corner stopped on
-       "timestep too small" at 30.2 us, fixed below
-     - -0.123 to -0.039 LSB
+     - -3.98 to 0.63 nA
+     - -3.44 to 0.50 nA
+     - -0.034 to 0.042 LSB
    * - ss_bcs_hot
-     - 3.035 V
-     - 85.1 deg
-     - 70.1 deg
-     - 66.2 deg
+     - 3.036 V
+     - 84.9 deg
+     - 69.4 deg
+     - 66.1 deg
      - 18.1 us
-     - -0.40 to 4.15 nA
-     - -0.205 to -0.038 LSB
+     - -3.96 to 0.20 nA
+     - -3.48 to -0.01 nA
+     - -0.032 to 0.043 LSB
    * - ff_wcs_cold
-     - 3.017 V
+     - 3.019 V
      - 76.5 deg
-     - 75.9 deg
+     - 75.0 deg
      - 76.0 deg
-     - 19.1 us
-     - failed: sample 1 stopped on "timestep too small" at 30.2 us, where
-       the run switch closes and the latch releases together. After those
-       edges were slowed and the tolerances tightened, -2.79 to 1.95 nA
-       over both samples (`signoff sim extra/tintap_extra.toml residual
-       --corner ff_wcs_cold,fast_hot --samples 2`)
-     - -0.139 to -0.081 LSB
+     - 20.2 us
+     - -3.28 to 2.36 nA
+     - -2.80 to 2.04 nA
+     - -0.032 to 0.049 LSB
    * - sf_cold_high
-     - 2.997 V
-     - 79.3 deg
-     - 75.1 deg
-     - 76.1 deg
-     - 18.0 us
-     - failed: sample 1 read -58.2 nA. Its DC point at trim code 16 read
-       168.8 nA, so the walk kept every bit without a transient decision
-       and ended at code 31. The bench trusts one DC point, and it is
-       listed open (residual_walk). Sample 2: -2.81 to -0.73 nA
-     - -0.178 to -0.053 LSB
+     - 2.998 V
+     - 79.1 deg
+     - 74.2 deg
+     - 76.0 deg
+     - 20.1 us
+     - -3.26 to 2.21 nA
+     - -2.81 to 1.88 nA
+     - -0.031 to 0.049 LSB
    * - fs_cold_low
-     - 3.013 V
-     - 77.2 deg
-     - 75.2 deg
+     - 3.019 V
+     - 77.0 deg
+     - 74.2 deg
      - 76.3 deg
-     - 19.2 us
-     - -2.77 to 1.86 nA
-     - -0.138 to -0.048 LSB
+     - 21.6 us
+     - -3.39 to 1.24 nA
+     - -2.83 to 2.00 nA
+     - -0.032 to 0.049 LSB
 
-The supply and temperature crossings run in CI as project rows
+The supply and temperature crossings also run in CI as project rows
 (residual, vi_loop, buffer_loop and startup at fast_hot with 2.7 V and at
 slow_cold with 3.6 V). Process against passives, sf and fs stay in this
 recorded target.
@@ -313,13 +319,16 @@ recorded target.
 CPU time
 --------
 
-The times below come from the CI run of commit 70e9d43 on 2026-12-25
+The times below come from the CI run of commit d0c9a02 on 2026-12-25
 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores). `.ci/run`
-printed a wall time of 20 minutes and 137 core-minutes of CPU, summed over
-every process that `make test` started, against the aims of 30 minutes and
-150 core-minutes. The benches' runs sum to 136 core-minutes; extraction,
-LVS, DRC, the layout and the unit tests take the rest. Each bench's share is the sum of its runs' times, each
-taken from its deck and log timestamps while all 8 cores were busy.
+printed a wall time of 22 minutes and 150 core-minutes of CPU (149.8),
+summed over every process that `make test` started, against the aims of 30
+minutes and 150 core-minutes. The benches' runs sum to 151 core-minutes by
+their timestamps, which count each run's wall time rather than its CPU
+time; extraction, LVS, DRC, the layout and the unit tests take about a
+minute more. Each bench's
+share is the sum of its runs' times, each taken from its deck and log
+timestamps while all 8 cores were busy.
 
 .. list-table::
    :header-rows: 1
@@ -330,32 +339,39 @@ taken from its deck and log timestamps while all 8 cores were busy.
      - Longest run
    * - residual
      - 63
-     - 112.3
-     - 117 s, mean 107 s
+     - 127.4
+     - 144 s, mean 121 s
    * - dac
      - 3
-     - 13.6
-     - 287 s
+     - 12.9
+     - 268 s
    * - stress
      - 3
-     - 3.0
-     - 74 s
+     - 3.7
+     - 87 s
    * - startup
      - 5
-     - 2.4
-     - 33 s
+     - 2.8
+     - 37 s
+   * - core (drawn core configuration)
+     - 3
+     - 2.6
+     - 60 s
    * - vi_loop
      - 5
-     - 1.7
-     - 24 s
+     - 2.0
+     - 31 s
    * - rail_loop, buffer_loop and the buffer fault
      - 9
      - 0.1
-     - 2 s
-   * - core (drawn core configuration)
-     - 3
-     - 2.7
-     - 61 s
+     - 3 s
+
+The CI budget is met with no margin. The CI run of commit 70e9d43, whose
+benches differed only in holding the tight tolerances for 4 us instead of
+20 us, took 20 minutes and 137 core-minutes, and its stress, startup and
+vi_loop runs, which did not change, were 10 to 20% faster, so two runs of
+the same work differ by about a tenth. A machine with 2 cores needs about
+75 minutes of simulation, within CI's 120 minutes.
 
 Before the changes of case T2, the CI run of commit 32f41c5 took 39
 minutes and 266 core-minutes with the DC-walk residual bench (218 s a
@@ -366,6 +382,4 @@ kept end of its log does not name. Every row outside the residual bench
 met at every corner and crossing row when that commit was run again here
 (`signoff sim signoff/tintap.toml dac vi_loop rail_loop startup stress
 buffer_loop --corner tt,slow_cold,fast_hot`), and so did the three residual
-crossing rows; its 60 residual seeds were not run again. At 137
-core-minutes, a machine with 2 cores needs about 70 minutes of
-simulation, within CI's 120 minutes.
+crossing rows; its 60 residual seeds were not run again.
