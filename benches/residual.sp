@@ -31,10 +31,10 @@ iref 0 ibias pwl(0 0 2u 1u)
 rref 0 ibias 10meg
 
 * Release reset 50 us after the supplies, references and bias are valid
-* Reset with a 5 ns edge through 1 kohm
 * Run the clock as a sine, since a pulse's corners are breakpoints that cost
 * about 25 time points an edge; the logic sees its crossings of VDD_LOGIC/2
 vclk clk 0 sin({vdd_logic/2} {vdd_logic/2} 1meg 0 0 -90)
+* Reset with a 5 ns edge through 1 kohm
 vreset reset_source 0 pwl(0 0 {shift+52.3u} 0 {shift+52.305u} {vdd_logic})
 rreset reset_source reset_n 1k
 creset reset_n 0 20f
