@@ -366,12 +366,16 @@ timestamps while all 8 cores were busy.
      - 0.1
      - 3 s
 
-The CI budget is met with no margin. The CI run of commit 70e9d43, whose
-benches differed only in holding the tight tolerances for 4 us instead of
-20 us, took 20 minutes and 137 core-minutes, and its stress, startup and
-vi_loop runs, which did not change, were 10 to 20% faster, so two runs of
-the same work differ by about a tenth. A machine with 2 cores needs about
-75 minutes of simulation, within CI's 120 minutes.
+The CI budget of 150 core-minutes is not held reliably. The CI run of
+commit 70e9d43, whose benches differed only in holding the tight
+tolerances for 4 us instead of 20 us, took 20 minutes and 137
+core-minutes, and the CI runs of commits ca97305 and c28dec6, with the
+same benches as d0c9a02, took 21 minutes and 147 core-minutes and 27
+minutes and 163 core-minutes (the residual bench 157 of them, 150 s a
+seed). Runs of the same work thus differ by about a tenth either way, and
+the pending list holds this as ci_budget. A machine with 2 cores needs 70
+to 82 minutes of simulation, within CI's 120 minutes, and every run stays
+under the 200 core-minute limit.
 
 Before the changes of case T2, the CI run of commit 32f41c5 took 39
 minutes and 266 core-minutes with the DC-walk residual bench (218 s a
