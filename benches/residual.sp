@@ -92,18 +92,70 @@ set num_threads=1
 save v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(vrefp) v(vrefn) v(xdac.xcore.top) v(xdac.ib) v(xdac.xcore.ct) v(xdac.t31)
 + v(xdac.xcore.c1) v(xdac.xcore.c15) v(xdac.xcore.c16) v(xdac.xcore.c30) v(xdac.xcore.c31)
 + @n.xdac.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] @n.xdac.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids] @n.xdac.xcore.xsense.xsense1.nr1[ibody]
-* Power up at reltol 1e-4 and trtol 1 until the bias has settled, since looser
-* tolerances stop some seeds with "timestep too small" on the supply ramp,
-* and one crossing at 4.9 us
-stop when time > 20u
+* Power up at the default charge tolerance of 10 fC for 2 us, reltol 1e-4 and
+* trtol 1 until the bias has settled, since looser tolerances stop some seeds
+* with "timestep too small" on the supply ramp, and one crossing at 4.9 us
+stop when time > 2u
 run
-* Loosen reltol to 1e-3 and trtol to 3; a paused run of the .tran card takes
-* them up. ngspice cuts trtol to 1 in a circuit with XSPICE devices, and 7
-* stopped one seed in a comparator decision
+* Resume only while each pause was reached: a resumed run after a failure
+* restarts the analysis, and the co-simulation then hangs
+let reached = time[length(time)-1] ge 2e-6
+* Floor the charge tolerance at 1 pC, since 10 fC held the level shifters'
+* femtocoulomb nodes to picosecond steps after every edge; a paused run of the
+* .tran card takes new options up
+delete all
+option chgtol=1e-12
+* Hold 10 fC again while a late VREFP ramps
+if reached
+  if shift gt 0
+    stop when time > $&shift
+    resume
+    let reached = time[length(time)-1] ge shift
+    delete all
+    option chgtol=1e-14
+    let ramped = shift + 2e-6
+    stop when time > $&ramped
+    resume
+    let reached = reached and (time[length(time)-1] ge ramped)
+    delete all
+    option chgtol=1e-12
+  end
+end
+let settled = shift + 20e-6
+if reached
+  stop when time > $&settled
+  resume
+  let reached = time[length(time)-1] ge settled
+end
+* Loosen reltol to 1e-3 and trtol to 3; ngspice cuts trtol to 1 in a circuit
+* with XSPICE devices, and 7 stopped one seed in a comparator decision
 delete all
 option reltol=1e-3
 set xtrtol=3
-resume
+* Hold 10 fC from 1 us before each latch decision to 0.9 us after the step's
+* trim change, and to the end of calibration; the 1 pC floor stopped those
+* edges with "timestep too small"
+foreach decision 77.15 89.15 101.15 113.15 125.15
+  let from = shift + $decision * 1e-6
+  let to = from + 4e-6
+  if reached
+    stop when time > $&from
+    resume
+    let reached = time[length(time)-1] ge from
+    delete all
+    option chgtol=1e-14
+  end
+  if reached
+    stop when time > $&to
+    resume
+    let reached = time[length(time)-1] ge to
+    delete all
+    option chgtol=1e-12
+  end
+end
+if reached
+  resume
+end
 
 * Check that calibration ended before the taps are read
 let threshold = vecmax(v(cal_done)) / 2
