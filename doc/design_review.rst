@@ -155,12 +155,15 @@ CPU time.
        devices; looser tolerances on the supply ramp stopped 7 of 30
        seeds, and trtol 7 after it stopped one seed in a comparator
        decision. A run at tt took 18,539 time points before
-       and about 2,600 now. The dac bench takes the same clock and
+       and about 2,600 then. The charge tolerance is floored at 1 pC
+       instead of 10 fC except in the first 2 us and in 4 us around each
+       latch decision and trim change, which cut a tt run from 13,500 to
+       about 9,500 Newton iterations. The dac bench takes the same clock and
        trtol. The DC-walk bench of
        commit 32f41c5 (218 s a seed, 3 of 62 runs wrong) stays out of
        CI as residual_walk. The failure notes "Residual bench time
-       points on the clock" and "Power-up steps at loose tolerances"
-       give the runs.
+       points on the clock", "Power-up steps at loose tolerances"
+       and "Charge tolerance of the residual bench" give the runs.
      - CPU time below; residual_walk in the pending list.
    * - T3
      - The residual bench had neither the fine multiplexer nor the buffer
@@ -238,10 +241,13 @@ MOS with wcs passives at -40 C and 3.6 V (ff_wcs_cold), sf at -40 C and 3.6 V
 Every bench converged at every crossing but one: the residual bench, which
 then paused its tight tolerances at 4 us, stopped at fs_cold_low with 3.6 V
 on "timestep too small" at 4.9 us. The residual columns therefore come from
-the bench as it is now, which holds them for 20 us, run again at the same
-crossings on commit d0c9a02 (`signoff sim extra/tintap_extra.toml residual
---corner ... --samples 2 -j 8`, 30 runs, 57 core-minutes), where every run
-converged. Residual figures are over taps 0, 16 and 31 of two mismatch
+the bench as it is now, with its 20 us hold and its charge tolerance
+windows, run again at the same crossings on 2026-12-25 with the deck of
+commit e246aa1 (`signoff sim ... residual --corner ... --samples 2 -j 8`,
+30 runs, 47 core-minutes), where every run converged. The same bench with
+the tight charge tolerance around the latch decisions only had stopped
+two of ten crossing runs (failure note "Charge tolerance of the residual
+bench"). Residual figures are over taps 0, 16 and 31 of two mismatch
 seeds, or of the nominal run at 2.7 V, at 3.6 V and with VREFP 40 us late.
 
 .. list-table::
@@ -262,26 +268,26 @@ seeds, or of the nominal run at 2.7 V, at 3.6 V and with VREFP 40 us late.
      - 74.4 deg
      - 76.4 deg
      - 22.4 us
-     - -3.23 to 2.25 nA
-     - -2.79 to 1.88 nA
-     - -0.031 to 0.050 LSB
+     - -3.22 to 2.26 nA
+     - -2.80 to 1.92 nA
+     - -0.031 to 0.049 LSB
    * - ff_hot_low
      - 3.043 V
      - 80.3 deg
      - 69.7 deg
      - 65.5 deg
      - 16.1 us
-     - -3.98 to 0.63 nA
-     - -3.44 to 0.50 nA
-     - -0.034 to 0.042 LSB
+     - -3.92 to 0.64 nA
+     - -3.49 to 0.52 nA
+     - -0.034 to 0.041 LSB
    * - ss_bcs_hot
      - 3.036 V
      - 84.9 deg
      - 69.4 deg
      - 66.1 deg
      - 18.1 us
-     - -3.96 to 0.20 nA
-     - -3.48 to -0.01 nA
+     - -3.94 to 0.22 nA
+     - -3.43 to 0.01 nA
      - -0.032 to 0.043 LSB
    * - ff_wcs_cold
      - 3.019 V
@@ -289,27 +295,27 @@ seeds, or of the nominal run at 2.7 V, at 3.6 V and with VREFP 40 us late.
      - 75.0 deg
      - 76.0 deg
      - 20.2 us
-     - -3.28 to 2.36 nA
-     - -2.80 to 2.04 nA
-     - -0.032 to 0.049 LSB
+     - -3.25 to 2.35 nA
+     - -2.79 to 2.09 nA
+     - -0.032 to 0.048 LSB
    * - sf_cold_high
      - 2.998 V
      - 79.1 deg
      - 74.2 deg
      - 76.0 deg
      - 20.1 us
-     - -3.26 to 2.21 nA
-     - -2.81 to 1.88 nA
-     - -0.031 to 0.049 LSB
+     - -3.29 to 2.23 nA
+     - -2.80 to 1.92 nA
+     - -0.031 to 0.048 LSB
    * - fs_cold_low
      - 3.019 V
      - 77.0 deg
      - 74.2 deg
      - 76.3 deg
      - 21.6 us
-     - -3.39 to 1.24 nA
-     - -2.83 to 2.00 nA
-     - -0.032 to 0.049 LSB
+     - -3.31 to 1.22 nA
+     - -2.84 to 2.00 nA
+     - -0.032 to 0.048 LSB
 
 The supply and temperature crossings also run in CI as project rows
 (residual, vi_loop, buffer_loop and startup at fast_hot with 2.7 V and at
@@ -319,16 +325,15 @@ recorded target.
 CPU time
 --------
 
-The times below come from the CI run of commit d0c9a02 on 2026-12-25
+The times below come from the CI run of commit e246aa1 on 2026-12-25
 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores). `.ci/run`
-printed a wall time of 22 minutes and 150 core-minutes of CPU (149.8),
-summed over every process that `make test` started, against the aims of 30
-minutes and 150 core-minutes. The benches' runs sum to 151 core-minutes by
-their timestamps, which count each run's wall time rather than its CPU
-time; extraction, LVS, DRC, the layout and the unit tests take about a
-minute more. Each bench's
-share is the sum of its runs' times, each taken from its deck and log
-timestamps while all 8 cores were busy.
+printed a wall time of 20 minutes and 125 core-minutes of CPU, summed over
+every process that `make test` started, against the aims of 30 minutes and
+150 core-minutes. Two other jobs of up to five processes shared the machine
+during that run, so each run's own time below, taken from its deck and log
+timestamps, counts its wall time rather than its CPU time and sums to 131
+core-minutes; extraction, LVS, DRC, the layout and the unit tests take about
+a minute more.
 
 .. list-table::
    :header-rows: 1
@@ -339,43 +344,41 @@ timestamps while all 8 cores were busy.
      - Longest run
    * - residual
      - 63
-     - 127.4
-     - 144 s, mean 121 s
+     - 103.5
+     - 113 s, mean 99 s
    * - dac
      - 3
-     - 12.9
-     - 268 s
+     - 15.0
+     - 306 s
    * - stress
      - 3
-     - 3.7
+     - 3.8
      - 87 s
-   * - startup
-     - 5
-     - 2.8
-     - 37 s
    * - core (drawn core configuration)
      - 3
+     - 3.4
+     - 78 s
+   * - startup
+     - 5
      - 2.6
-     - 60 s
+     - 33 s
    * - vi_loop
      - 5
-     - 2.0
-     - 31 s
+     - 2.2
+     - 30 s
    * - rail_loop, buffer_loop and the buffer fault
-     - 9
+     - 11
      - 0.1
-     - 3 s
+     - 2 s
 
-The CI budget of 150 core-minutes is not held reliably. The CI run of
-commit 70e9d43, whose benches differed only in holding the tight
-tolerances for 4 us instead of 20 us, took 20 minutes and 137
-core-minutes, and the CI runs of commits ca97305 and c28dec6, with the
-same benches as d0c9a02, took 21 minutes and 147 core-minutes and 27
-minutes and 163 core-minutes (the residual bench 157 of them, 150 s a
-seed). Runs of the same work thus differ by about a tenth either way, and
-the pending list holds this as ci_budget. A machine with 2 cores needs 70
-to 82 minutes of simulation, within CI's 120 minutes, and every run stays
-under the 200 core-minute limit.
+On a quiet machine a residual seed took 73 to 76 s on average at each
+corner (69 runs with 6 at once, 86 core-minutes), against 121 s in the CI
+run of commit d0c9a02 at the default charge tolerance. Four CI runs of the
+benches before that change printed 137, 150, 147 and 163 core-minutes
+(commits 70e9d43, d0c9a02, ca97305 and c28dec6), so runs of the same work
+differ by about a tenth either way; 125 core-minutes leaves about that much
+below 150. A machine with 2 cores needs about 65 minutes of simulation,
+within CI's 120 minutes.
 
 Before the changes of case T2, the CI run of commit 32f41c5 took 39
 minutes and 266 core-minutes with the DC-walk residual bench (218 s a

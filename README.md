@@ -24,16 +24,16 @@ The analog core uses sg13_hv devices on VDD (2.7 to 3.6 V), and the control logi
 
 ## Results
 
-The figures below come from the CI run of commit d0c9a02 on 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), which ran `signoff run` on both configurations and ended in SIGNOFF OPEN for the whole circuit, with only the rows of the model, the logic bench and the logic flow open, and SIGNOFF PASS for the drawn core. The interpolator, the replica and both mirrors are simulated as extracted from their layout (capacitance only) wherever a bench uses them, and every other block as its schematic with estimated wire loads. The Netlist column says which. Each row gives the worst value over its runs, with the range and the number of values beside it. The table is typed out by `scripts/results_table.py` from the run's `spec/values.csv`.
+The figures below come from the CI run of commit e246aa1 on 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), which ran `signoff run` on both configurations and ended in SIGNOFF OPEN for the whole circuit, with only the rows of the model, the logic bench and the logic flow open, and SIGNOFF PASS for the drawn core. The interpolator, the replica and both mirrors are simulated as extracted from their layout (capacitance only) wherever a bench uses them, and every other block as its schematic with estimated wire loads. The Netlist column says which. Each row gives the worst value over its runs, with the range and the number of values beside it. The table is typed out by `scripts/results_table.py` from the run's `spec/values.csv`.
 
-The residual rows and seed_boundary_dnl come from the residual bench, one mismatch seed a run: the whole circuit with the logic in Icarus, from a supply ramp through the complete calibration to the residual at coarse taps 0, 16 and 31, with the boundary steps formed from each seed's coarse taps and interpolator span. It powers up at reltol 1e-4 and trtol 1 and resumes at reltol 1e-3 and trtol 3 after 20 us, and its clock is a sine, which the design review explains. The residual_stretch row is printed and gates nothing.
+The residual rows and seed_boundary_dnl come from the residual bench, one mismatch seed a run: the whole circuit with the logic in Icarus, from a supply ramp through the complete calibration to the residual at coarse taps 0, 16 and 31, with the boundary steps formed from each seed's coarse taps and interpolator span. It powers up at reltol 1e-4 and trtol 1 and resumes at reltol 1e-3 and trtol 3 after 20 us, floors the charge tolerance at 1 pC outside power-up and the comparator decisions, and its clock is a sine, which the design review explains. The residual_stretch row is printed and gates nothing.
 
 | Row | Worst | Range, count | Limit | Where the worst occurs | Netlist |
 |---|---|---|---|---|---|
 | function_typical | -0.0458 LSB | -0.0458 to 0.0162 LSB, 9 | ±1 LSB | tt | schematic with extracted core |
 | function | -0.0482 LSB | -0.0482 to 0.0209 LSB, 27 | ±1 LSB | fast_hot | schematic with extracted core |
-| residual | -6.155 nA | -6.155 to 4.598 nA, 180 | ±10 nA | slow_cold sample 15 | schematic with extracted core |
-| residual_stretch (stretch) | -6.155 nA | -6.155 to 4.598 nA, 180 | ±4 nA | slow_cold sample 15 | schematic with extracted core |
+| residual | -6.177 nA | -6.177 to 4.611 nA, 180 | ±10 nA | slow_cold sample 15 | schematic with extracted core |
+| residual_stretch (stretch) | -6.177 nA | -6.177 to 4.611 nA, 180 | ±4 nA | slow_cold sample 15 | schematic with extracted core |
 | boundary_dnl_bottom | -0.0188 LSB | -0.0188 to -0.0052 LSB, 3 | ±0.5 LSB | fast_hot | schematic with extracted core |
 | boundary_dnl_middle | 0.026 LSB | 0.0251 to 0.026 LSB, 3 | ±0.5 LSB | fast_hot | schematic with extracted core |
 | boundary_dnl_top | 0.024 LSB | 0.0173 to 0.024 LSB, 3 | ±0.5 LSB | slow_cold | schematic with extracted core |
@@ -45,10 +45,10 @@ The residual rows and seed_boundary_dnl come from the residual bench, one mismat
 | startup | 22.44 us | 15.65 to 22.44 us, 3 | ≤ 50 us | slow_cold | schematic with extracted core |
 | supply_current | 39.38 uA | 39.38 to 39.38 uA, 1 | ≤ 80 uA | tt | schematic with extracted core |
 | gate_stress | 3.042 V | 2.167 to 3.042 V, 18 | ≤ 3.3 V | fast_hot | schematic with extracted core |
-| seed_boundary_dnl | 0.1271 LSB | -0.06244 to 0.1271 LSB, 180 | ±0.5 LSB | slow_cold sample 19 | schematic with extracted core |
-| late_reference_residual | -3.04 nA | -3.04 to 0.2568 nA, 3 | ±10 nA | tt reference_delay=40u | schematic with extracted core |
-| residual_hot_low_supply | -3.443 nA | -3.443 to 0.1849 nA, 3 | ±10 nA | fast_hot vdd=2.7 | schematic with extracted core |
-| residual_cold_high_supply | -2.714 nA | -2.714 to 1.882 nA, 3 | ±10 nA | slow_cold vdd=3.6 | schematic with extracted core |
+| seed_boundary_dnl | 0.1274 LSB | -0.06243 to 0.1274 LSB, 180 | ±0.5 LSB | slow_cold sample 19 | schematic with extracted core |
+| late_reference_residual | -3.137 nA | -3.137 to 0.2583 nA, 3 | ±10 nA | tt reference_delay=40u | schematic with extracted core |
+| residual_hot_low_supply | -3.486 nA | -3.486 to 0.1933 nA, 3 | ±10 nA | fast_hot vdd=2.7 | schematic with extracted core |
+| residual_cold_high_supply | -2.72 nA | -2.72 to 1.918 nA, 3 | ±10 nA | slow_cold vdd=3.6 | schematic with extracted core |
 | vi_phase_margin_hot_low_supply | 65.51 deg | 65.51 to 65.51 deg, 1 | ≥ 55 deg | fast_hot vdd=2.7 | schematic with extracted core |
 | vi_phase_margin_cold_high_supply | 76.42 deg | 76.42 to 76.42 deg, 1 | ≥ 55 deg | slow_cold vdd=3.6 | schematic with extracted core |
 | buffer_phase_margin_hot_low_supply | 70.39 deg | 70.39 to 76.74 deg, 3 | ≥ 55 deg | fast_hot vdd=2.7 | schematic |
