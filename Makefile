@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DAC_RUN := build/signoff/tintap.sim.dac/spec/dac/tt
 
-.PHONY: all dac test pytest signoff rtl netlists layout rules picture crossings finds venv clean
+.PHONY: all dac test pytest signoff rtl netlists layout rules picture crossings finds seeds venv clean
 
 all: dac
 
@@ -61,6 +61,10 @@ crossings: venv rtl layout
 finds: venv rtl layout
 	signoff sim extra/tintap_extra.toml comparator_offset --corner tt,fast_hot --samples 8 -j $(JOBS) --out build/finds/comparator
 	signoff sim extra/tintap_extra.toml vi_offset --corner tt --samples 60 -j $(JOBS) --out build/finds/vi
+
+# Run the residual bench over 200 mismatch seeds at tt, outside CI
+seeds: venv rtl layout
+	signoff sim signoff/tintap.toml residual --corner tt --samples 200 -j $(JOBS) --out build/seeds/residual
 
 # Run the unit tests, then every sign-off configuration
 test: pytest layout rules signoff

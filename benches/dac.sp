@@ -87,6 +87,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(cal_done) v(clk) v(reset_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) i(vdd)
++ v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(comparator_out) v(latch) v(run) v(xdac.ib) v(xdac.xcore.ct)
 * Power up at trtol 1 until the bias has settled, since looser tolerances stop
 * some mismatch seeds of the residual bench with "timestep too small"
 stop when time > 20u
@@ -97,5 +98,7 @@ delete all
 set xtrtol=3
 resume
 wrdata dac.txt v(vout) v(cal_done) v(clk) v(reset_n) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9) i(vdd)
+* Write the calibration trace for the datasheet
+wrdata calibration.txt v(cal_done) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(comparator_out) v(latch) v(run) v(xdac.ib) v(xdac.xcore.ct)
 .endc
 .end
