@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DAC_RUN := build/signoff/tintap.sim.dac/spec/dac/tt
 
-.PHONY: all dac test pytest signoff rtl netlists layout rules picture crossings finds seeds venv clean
+.PHONY: all dac test pytest signoff rtl model netlists layout rules picture crossings finds seeds venv clean
 
 all: dac
 
@@ -21,6 +21,12 @@ rtl: build/rtl/tintap_ctrl.vvp
 build/rtl/tintap_ctrl.vvp: rtl/tintap_ctrl.sv
 	mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+# Compile the Verilog-A model
+model: build/model/tintap.osdi
+build/model/tintap.osdi: model/tintap.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # Draw the core and mark its resistors for extraction
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -62,9 +68,11 @@ finds: venv rtl layout
 	signoff sim extra/tintap_extra.toml comparator_offset --corner tt,fast_hot --samples 8 -j $(JOBS) --out build/finds/comparator
 	signoff sim extra/tintap_extra.toml vi_offset --corner tt --samples 60 -j $(JOBS) --out build/finds/vi
 
-# Run the residual bench over 200 mismatch seeds at tt, outside CI
-seeds: venv rtl layout
+# Run the residual bench over 200 mismatch seeds at tt and the model over 300
+# at each corner, outside CI
+seeds: venv rtl layout model
 	signoff sim signoff/tintap.toml residual --corner tt --samples 200 -j $(JOBS) --out build/seeds/residual
+	signoff sim signoff/tintap.toml model_inl --corner tt,slow_cold,fast_hot --samples 300 -j $(JOBS) --out build/seeds/model_inl
 
 # Run the unit tests, then every sign-off configuration
 test: pytest layout rules signoff
@@ -72,7 +80,7 @@ test: pytest layout rules signoff
 pytest: venv rtl
 	python3 -m pytest -v tests
 
-signoff: venv rtl layout
+signoff: venv rtl layout model
 	@status=0; for config in $(CONFIGS); do \
 		echo "signoff run $$config"; \
 		signoff run $$config || status=1; \

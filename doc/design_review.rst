@@ -110,7 +110,8 @@ Review of the first landing
 
 The first landing was read again with its CI report, its waveforms and runs
 at crossings of the ranges. Cases T1 to T7 below were shown and fixed in
-this landing. Each figure names its run. "CI" means `signoff run` on both
+the landing that drew the core, and T8 and T9 in the one that built the
+model. Each figure names its run. "CI" means `signoff run` on both
 configurations in the CI run of this landing, described in the section on
 CPU time.
 
@@ -185,9 +186,12 @@ CPU time.
        every boundary DNL is near zero, so a model without its mismatch
        terms would pass.
      - Lets a wrong model carry the INL and monotonic rows.
-     - Not built in this landing. The model and its seed-by-seed
-       comparison are listed in the pending list.
-     - model_match, pending.
+     - model_match takes the model's parameters and the transistors'
+       boundary DNL from one core deck at each seed and prints their gap.
+       The project row model_seed_agreement holds that gap within 0.03
+       LSB over four mismatch seeds at tt, beside the locked ±0.2 LSB at
+       nominal; the gaps seen are within 0.0004 LSB.
+     - model_match at tt with four seeds, model_seed_agreement.
    * - T5
      - The stress bench converged only through ngspice's transient
        fallback, and failed outright at a crossing. rail_loop found no
@@ -223,6 +227,37 @@ CPU time.
        centroids) and by LVS, not by the row. vi_loop and startup
        simulate the extracted core.
      - lvs and the layout fault in the core configuration; core in CI.
+   * - T8
+     - signoff sets one seed a deck, and the kit draws each device's
+       mismatch as the netlist expands, so a string-only deck and a core
+       deck at one seed are two dies. Model parameters taken from several
+       decks describe another die than the transistors they are compared
+       with.
+     - Makes the seed-by-seed agreement unreachable or toothless.
+     - The model benches solve one core deck a seed (coarse string, tap
+       and run switches, V-to-I converter, drawn replica, interpolator
+       and mirrors), as one DC sweep paused at each point so that alter
+       keeps the draw, with the trim search, the centring leg and the
+       taps read in it. At tt, sample 1 (`signoff sim signoff/tintap.toml
+       model_match --corner tt --samples 4` on 2026-12-25), tap 16 read
+       0.800087552 V in a
+       string-only deck and 0.799996960 V in the core deck, and unit 15
+       1999.75 against 2001.19 ohm (2001.03 ohm in both at nominal), so
+       the two decks are indeed two dies. The buffer's offset and time
+       constant come from a deck of their own, which moves no DNL.
+     - model_match prints the draw check in its log; model_seed_agreement.
+   * - T9
+     - With interp, replica and the mirrors drawn, their extracted layout
+       is simulated, so a fault patched into one of their schematics
+       moves nothing.
+     - The faults check would fail.
+     - The model fault draws the coarse unit between taps 15 and 16 at
+       45 um instead of 46 um in the coarse string, which stays
+       schematic. In a run of the faults check alone on 2026-12-25 it
+       moved the model's 511/512 boundary DNL from -0.0005 to -0.671 LSB
+       (the transistors' to -0.671 LSB), and the
+       project row model_boundary_dnl (±0.5 LSB at tt) catches it.
+     - The fault coarse_unit_short in CI.
 
 Crossings
 ---------
