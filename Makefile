@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DAC_RUN := build/signoff/tintap.sim.dac/spec/dac/tt
 
-.PHONY: all dac test pytest signoff rtl model netlists layout rules picture crossings finds seeds venv clean
+.PHONY: all dac test pytest signoff rtl model netlists layout rules picture crossings finds seeds noise linearity venv clean
 
 all: dac
 
@@ -52,19 +52,21 @@ netlists:
 	python3 scripts/generate_netlists.py
 
 # Run the whole circuit at the typical corner and plot its transfer curve
-dac: venv rtl
+dac: venv rtl model
 	signoff sim signoff/tintap.toml dac --corner tt
 	python3 scripts/plot_transfer.py $(DAC_RUN)/transfer.csv doc/transfer.png
+	python3 scripts/plot_step.py $(DAC_RUN) doc/full_scale_step.png
+	python3 scripts/plot_calibration.py $(DAC_RUN) doc/calibration.png
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_hot,ff_wcs_cold,sf_cold_high,fs_cold_low
 CROSSING_BENCHES := stress rail_loop buffer_loop vi_loop startup residual
 JOBS ?= 2
-crossings: venv rtl layout
+crossings: venv rtl layout model
 	signoff sim extra/tintap_extra.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 2 -j $(JOBS) --out build/crossings
 
 # Measure the comparator and V-to-I offsets over mismatch seeds, outside CI
-finds: venv rtl layout
+finds: venv rtl layout model
 	signoff sim extra/tintap_extra.toml comparator_offset --corner tt,fast_hot --samples 8 -j $(JOBS) --out build/finds/comparator
 	signoff sim extra/tintap_extra.toml vi_offset --corner tt --samples 60 -j $(JOBS) --out build/finds/vi
 
@@ -73,6 +75,16 @@ finds: venv rtl layout
 seeds: venv rtl layout model
 	signoff sim signoff/tintap.toml residual --corner tt --samples 200 -j $(JOBS) --out build/seeds/residual
 	signoff sim signoff/tintap.toml model_inl --corner tt,slow_cold,fast_hot --samples 300 -j $(JOBS) --out build/seeds/model_inl
+
+# Estimate the output noise at tt from .noise at a static operating point, outside CI
+noise: model
+	signoff sim extra/tintap_extra.toml noise --corner tt --schematic --out build/noise
+
+# Plot INL and DNL of the model over the 30 seeds of a run at tt
+MODEL_RUN ?= build/signoff/tintap/spec/model_inl
+linearity: venv
+	python3 scripts/gather_sweeps.py $(MODEL_RUN) tt build/linearity.csv
+	python3 scripts/plot_linearity.py --title "Model over 30 seeds at tt" build/linearity.csv doc/linearity.png
 
 # Run the unit tests, then every sign-off configuration
 test: pytest layout rules signoff

@@ -71,6 +71,16 @@ Supply and temperature crossings are the rows named hot_low_supply and cold_high
 
 The plot shows VOUT and its end-point error at the sampled codes, from the dac bench at tt in the CI run of commit d0c9a02, with the extracted core.
 
+## Model
+
+`model/tintap.va` is a continuous-time Verilog-A model of the macro with the ports VDD, VDD_LOGIC, VSS, VREFP, VREFN, CODE[9:0] and VOUT (an instance lists CODE[0] first, since OpenVAF expands a bus from index 0). VOUT is the selected coarse tap plus the interpolator tap over IB plus the untrimmed buffer offset, settling with one time constant. Its parameters are the 32 coarse and 32 interpolator unit errors, the span error of the replica ratio, the tap switch resistance, the residual current after calibration at the bottom, middle and top taps, the buffer offset and the time constant.
+
+The command benches model_inl and model_match (`scripts/model_bench.py`) take every parameter from simulations at the same corner and seed: one deck of the core, with the coarse string, the tap and run switches, the V-to-I converter and the extracted replica, interpolator and mirrors, solved as one DC sweep paused at each point so that the mismatch draw is kept through the trim search, the centring leg and the tap reads; and one deck of the buffer. model_inl then sweeps the model over all 1024 codes and prints the end-point INL, the smallest step and the boundary DNL of each seed. model_match prints the model's boundary DNL and its gap to the transistors' boundary DNL from the same core deck, so that the model is checked against one die seed by seed.
+
+## Logic
+
+`benches/logic_bench.sv` is a self-checking Icarus bench around tintap_ctrl with a comparator model that answers from a target trim code and an offset. It runs a calibration for every target from 0 to 31 at three offsets, and checks the cycle on which CAL_DONE rises, that CODE is ignored during calibration and registered after it, one-hot selects at every edge, resets during calibration, and reset releases next to a clock edge. `benches/reset_test.sv` holds RESET_N low with every other input unknown or random and counts the output bits that are still unknown. `flow/run.sh` takes tintap_ctrl through the kit's stock ORFS flow on ihp-sg13g2 at 1 MHz with slow and fast corners and a 5% derate, prints the slack of each corner and the detailed-route violations, and runs the reset test again on the routed netlist with the kit's cell models.
+
 ## Layout
 
 The interpolator, the replica, the source mirror and the trimmed sink are drawn by one Magic script, `layout/core.tcl`, from the kit's device generators. Both resistor arrays use one rppd unit of 2 × 14.84 um in one orientation, in rows with a dummy unit at each end and a dummy row above and below, and every dummy sits on VSS. The interpolator's single active row continues the replica's grid directly above it, so a gradient across the core moves both alike. P0, P1 and P2 are four unit fingers each in two interdigitated rows with their source resistors interleaved beneath them, and the N0 diode, the N1 sink and the trim legs share one 11 × 11 array of 8/32 um units in which every group is point-symmetric about the centre unit. The matching is shown by this drawing and by LVS, and not by the core_boundary_dnl row, which at nominal equals the schematic's DC figure.
@@ -123,8 +133,11 @@ CAL_DONE rises 76 cycles after reset release. The 1/8-unit centring leg then swi
 | circuits/ | One SPICE subcircuit for each block. coarse_string, interp, replica, coarse_mux and fine_mux are typed out by scripts/generate_netlists.py |
 | layout/ | core.tcl, the Magic script that draws interp, replica, pmirror and nmirror, the resistor marker fix and the kit-rule check |
 | rtl/ | tintap_ctrl.sv, the control logic |
-| benches/ | ngspice benches, one for each figure |
+| model/ | tintap.va, the Verilog-A model, compiled by OpenVAF |
+| flow/ | The stock ORFS flow settings, constraints and script for the control logic |
+| benches/ | ngspice benches, one for each figure, the model's deck templates and the SystemVerilog logic bench and reset test |
 | measure/ | Python measurement of the whole-circuit bench |
+| scripts/ | Netlist generator, the model's command bench, the logic and flow scripts, tables and plots |
 | signoff/ | Sign-off configurations (tintap.toml for the whole circuit, tintap_core.toml for the drawn core), the copies of the locked limits and the pending list |
 | extra/ | A configuration for runs kept out of CI: the crossings of the ranges and the mismatch finds |
 | tests/ | Unit tests of the measurement, planted faults and test inputs |
@@ -132,7 +145,7 @@ CAL_DONE rises 76 cycles after reset release. The 1/8-unit centring leg then swi
 
 ## Running
 
-The project needs ngspice 45 with the Icarus Verilog co-simulation library, Icarus Verilog, Python 3 with venv, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `SIGNOFF OPEN` means that every remaining failure is listed in `signoff/pending`.
+The project needs ngspice 45 with the Icarus Verilog co-simulation library, Icarus Verilog, OpenVAF, Magic, netgen, KLayout, Yosys and OpenROAD with the ORFS flow under `$FLOW_HOME`, Python 3 with venv, the IHP SG13G2 kit under `$PDK_ROOT`, and the sign-off command `signoff`. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off, and `SIGNOFF OPEN` means that every remaining failure is listed in `signoff/pending`.
 
 Two commands do everything on a fresh machine, including the Python set-up:
 
@@ -145,5 +158,7 @@ Two commands do everything on a fresh machine, including the Python set-up:
 | `make test` | Runs the unit tests with pytest, draws the core, measures its kit rules, then runs `signoff run` on every configuration in `signoff/` |
 | `make crossings` | Runs each block's shortest bench at the six crossings of the ranges, with the supply rows at each (156 runs, about 90 core-minutes, outside CI) |
 | `make finds` | Runs the comparator and V-to-I offset benches over mismatch seeds (outside CI) |
+| `make model` | Compiles `model/tintap.va` into `build/model/tintap.osdi` |
+| `make seeds` | Runs the residual bench over 200 mismatch seeds at tt and the model over 300 seeds at each corner (outside CI) |
 
 CI runs `bash .ci/run`, which installs what is missing, calls `make test` and prints `signoff/pending`.
