@@ -360,15 +360,16 @@ recorded target.
 CPU time
 --------
 
-The times below come from the CI run of commit e246aa1 on 2026-12-25
-(`bash .ci/run` on a clean clone with an empty HOME, 8 cores). `.ci/run`
-printed a wall time of 20 minutes and 125 core-minutes of CPU, summed over
-every process that `make test` started, against the aims of 30 minutes and
-150 core-minutes. Two other jobs of up to five processes shared the machine
-during that run, so each run's own time below, taken from its deck and log
-timestamps, counts its wall time rather than its CPU time and sums to 131
-core-minutes; extraction, LVS, DRC, the layout and the unit tests take about
-a minute more.
+The times below come from the CI run of commit e528a13 on 2026-12-25
+(`bash .ci/run` on a clean clone with an empty HOME, 8 cores), the first
+with the model, the logic bench and the flow. `.ci/run` printed a wall time
+of 26 minutes and 166 core-minutes of CPU, summed over every process that
+`make test` started, against the aims of 30 minutes and 200 core-minutes.
+The 200-seed residual run of `make seeds` shared the machine at the lowest
+priority, three processes at once, so each run's own time below, taken
+from its deck and log timestamps, counts its wall time rather than its CPU
+time and sums to 181 core-minutes; extraction, LVS, DRC, the layout and the
+unit tests take about a minute more.
 
 .. list-table::
    :header-rows: 1
@@ -379,41 +380,61 @@ a minute more.
      - Longest run
    * - residual
      - 63
-     - 103.5
-     - 113 s, mean 99 s
+     - 114.1
+     - 163 s
+   * - model_inl
+     - 90
+     - 31.1
+     - 32 s
    * - dac
      - 3
-     - 15.0
-     - 306 s
+     - 15.2
+     - 314 s
    * - stress
      - 3
-     - 3.8
-     - 87 s
+     - 5.2
+     - 119 s
    * - core (drawn core configuration)
      - 3
-     - 3.4
-     - 78 s
+     - 4.0
+     - 99 s
    * - startup
      - 5
-     - 2.6
-     - 33 s
+     - 3.3
+     - 50 s
    * - vi_loop
      - 5
-     - 2.2
-     - 30 s
-   * - rail_loop, buffer_loop and the buffer fault
-     - 11
+     - 2.9
+     - 41 s
+   * - flow
+     - 1
+     - 2.7
+     - 165 s
+   * - model_match
+     - 5
+     - 1.8
+     - 24 s
+   * - the model fault
+     - 1
+     - 0.2
+     - 14 s
+   * - rail_loop, buffer_loop, logic, and the buffer and logic faults
+     - 13
      - 0.1
-     - 2 s
+     - 4 s
+
+The CI run of commit e246aa1, the last before the model, logic and flow,
+took 20 minutes and 125 core-minutes against the then aim of 150, with the
+residual bench at 103.5 core-minutes for 63 runs (mean 99 s).
 
 On a quiet machine a residual seed took 73 to 76 s on average at each
 corner (69 runs with 6 at once, 86 core-minutes), against 121 s in the CI
 run of commit d0c9a02 at the default charge tolerance. Four CI runs of the
 benches before that change printed 137, 150, 147 and 163 core-minutes
 (commits 70e9d43, d0c9a02, ca97305 and c28dec6), so runs of the same work
-differ by about a tenth either way; 125 core-minutes leaves about that much
-below 150. A machine with 2 cores needs about 65 minutes of simulation,
-within CI's 120 minutes.
+differ by about a tenth either way. With the model, logic and flow, a
+machine with 2 cores needs about 85 minutes of simulation, within CI's 120
+minutes.
 
 Before the changes of case T2, the CI run of commit 32f41c5 took 39
 minutes and 266 core-minutes with the DC-walk residual bench (218 s a

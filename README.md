@@ -24,7 +24,7 @@ The analog core uses sg13_hv devices on VDD (2.7 to 3.6 V), and the control logi
 
 ## Results
 
-The figures below come from the CI run of commit e246aa1 on 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), which ran `signoff run` on both configurations and ended in SIGNOFF OPEN for the whole circuit, with only the rows of the model, the logic bench and the logic flow open, and SIGNOFF PASS for the drawn core. The interpolator, the replica and both mirrors are simulated as extracted from their layout (capacitance only) wherever a bench uses them, and every other block as its schematic with estimated wire loads. The Netlist column says which. Each row gives the worst value over its runs, with the range and the number of values beside it. The table is typed out by `scripts/results_table.py` from the run's `spec/values.csv`.
+The figures below come from the CI run of commit e528a13 on 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), which ran `signoff run` on both configurations and ended in SIGNOFF PASS for the whole circuit and for the drawn core, with the four planted faults caught. The interpolator, the replica and both mirrors are simulated as extracted from their layout (capacitance only) wherever a bench uses them, and every other block as its schematic with estimated wire loads. The Netlist column says which. Each row gives the worst value over its runs, with the range and the number of values beside it. The table is typed out by `scripts/results_table.py` from the run's `spec/values.csv`.
 
 The residual rows and seed_boundary_dnl come from the residual bench, one mismatch seed a run: the whole circuit with the logic in Icarus, from a supply ramp through the complete calibration to the residual at coarse taps 0, 16 and 31, with the boundary steps formed from each seed's coarse taps and interpolator span. It powers up at reltol 1e-4 and trtol 1 and resumes at reltol 1e-3 and trtol 3 after 20 us, floors the charge tolerance at 1 pC outside power-up and the comparator decisions, and its clock is a sine, which the design review explains. The residual_stretch row is printed and gates nothing.
 
@@ -44,6 +44,16 @@ The residual rows and seed_boundary_dnl come from the residual bench, one mismat
 | rail_phase_margin | 79.61 deg | 79.61 to 89.24 deg, 9 | ≥ 55 deg | tt | schematic |
 | startup | 22.44 us | 15.65 to 22.44 us, 3 | ≤ 50 us | slow_cold | schematic with extracted core |
 | supply_current | 39.38 uA | 39.38 to 39.38 uA, 1 | ≤ 80 uA | tt | schematic with extracted core |
+| inl | 0.3008 LSB | -0.2276 to 0.3008 LSB, 90 | ±1 LSB | fast_hot sample 29 | model, parameters from the extracted core |
+| monotonic | 0.8748 LSB | 0.8748 to 0.9928 LSB, 90 | ≥ 0 LSB | fast_hot sample 18 | model, parameters from the extracted core |
+| inl_stretch (stretch) | 0.3008 LSB | -0.2276 to 0.3008 LSB, 90 | ±0.5 LSB | fast_hot sample 29 | model, parameters from the extracted core |
+| model_agreement | -0.00039 LSB | -0.00039 to -1e-05 LSB, 3 | ±0.2 LSB | tt | model against the extracted core |
+| logic_bench | 0  | 0 to 0 , 1 | ≤ 0  | tt | RTL in Icarus |
+| logic_checks | 2.837e+04  | 2.837e+04 to 2.837e+04 , 1 | ≥ 32  | tt | RTL in Icarus |
+| logic_reset | 0  | 0 to 0 , 1 | ≤ 0  | tt | RTL in Icarus |
+| flow_setup_slack | 499.6 ns | 499.6 to 499.9 ns, 2 | ≥ 0 ns | tt | routed logic |
+| flow_hold_slack | 0.1252 ns | 0.1252 to 0.3739 ns, 2 | ≥ 0 ns | tt | routed logic |
+| flow_violations | 0  | 0 to 0 , 1 | ≤ 0  | tt | routed logic |
 | gate_stress | 3.042 V | 2.167 to 3.042 V, 18 | ≤ 3.3 V | fast_hot | schematic with extracted core |
 | seed_boundary_dnl | 0.1274 LSB | -0.06243 to 0.1274 LSB, 180 | ±0.5 LSB | slow_cold sample 19 | schematic with extracted core |
 | late_reference_residual | -3.137 nA | -3.137 to 0.2583 nA, 3 | ±10 nA | tt reference_delay=40u | schematic with extracted core |
@@ -55,6 +65,9 @@ The residual rows and seed_boundary_dnl come from the residual bench, one mismat
 | buffer_phase_margin_cold_high_supply | 75.29 deg | 75.29 to 81.48 deg, 3 | ≥ 55 deg | slow_cold vdd=3.6 | schematic |
 | startup_hot_low_supply | 16.13 us | 16.13 to 16.13 us, 1 | ≤ 50 us | fast_hot vdd=2.7 | schematic with extracted core |
 | startup_cold_high_supply | 21.11 us | 21.11 to 21.11 us, 1 | ≤ 50 us | slow_cold vdd=3.6 | schematic with extracted core |
+| flow_reset | 0  | 0 to 0 , 1 | ≤ 0  | tt | routed netlist with the kit cell models in Icarus |
+| model_seed_agreement | -0.00038 LSB | -0.00038 to 0.00024 LSB, 12 | ±0.03 LSB | tt sample 1 | model against the extracted core |
+| model_boundary_dnl | -0.00379 LSB | -0.00379 to 0.00305 LSB, 3 | ±0.5 LSB | tt | model, parameters from the extracted core |
 
 The drawn core's configuration, in the same CI run, gave SIGNOFF PASS, with zero DRC errors and an LVS match for all four cells, the planted layout fault caught by lvs, and:
 
@@ -65,7 +78,11 @@ The drawn core's configuration, in the same CI run, gave SIGNOFF PASS, with zero
 
 At tt the extracted core's boundary DNL equals the schematic's DC figure within 0.000002 LSB, as it must with capacitance-only extraction at nominal (`signoff sim signoff/tintap_core.toml core --corner tt` with and without `--schematic`).
 
-Supply and temperature crossings are the rows named hot_low_supply and cold_high_supply. The other crossings, and the crossing failures found on the way, are in the design review. The model, logic and flow rows are not measured yet. `signoff/pending` lists them with every other open item.
+Supply and temperature crossings are the rows named hot_low_supply and cold_high_supply. The other crossings, and the crossing failures found on the way, are in the design review. The model rows come from the Verilog-A model with its parameters taken, at each corner and seed, from the transistors with the extracted core (section Model). `signoff/pending` lists the design items that are still open.
+
+![INL and DNL of the model over all codes](doc/linearity.png)
+
+The plot shows the model's end-point INL and DNL over all 1024 codes for the 30 mismatch seeds at tt of the same CI run (`make linearity MODEL_RUN=<that run's spec/model_inl>`). The worst INL at tt is +0.30 LSB and the smallest step 0.88 LSB.
 
 ![Transfer curve at sampled codes](doc/transfer.png)
 

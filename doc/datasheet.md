@@ -90,62 +90,65 @@ The corners are those of the specification.
 | slow_cold | ss | 2.7 V | −40 C | wcs | 1.08 V |
 | fast_hot | ff | 3.6 V | 85 C | bcs | 1.32 V |
 
-The transistor figures come from the CI run of commit e246aa1 on 2026-12-25 (`bash .ci/run` on a clean clone, `signoff run` on both configurations). Each cell gives the worst value at that corner over its runs, with the number of values where there is more than one. Residual (at coarse taps 0, 16 and 31) and seed_boundary_dnl (at the three coarse boundaries) are over 20 mismatch seeds at each corner, and the other rows are nominal. The Netlist column says what was simulated. "Schematic with extracted core" means that the interpolator, the replica and both mirrors are extracted from their layout (capacitance only) and every other block is its schematic with estimated wire loads. The tables are typed out by `scripts/datasheet_table.py` from the run's `spec/values.csv` (`--run "CI e246aa1" --drawn dac,residual,vi_loop,startup,stress` with that run's configuration).
+The figures come from the CI run of commit e528a13 on 2026-12-25 (`bash .ci/run` on a clean clone, `signoff run` on both configurations, SIGNOFF PASS on both). Each cell gives the worst value at that corner over its runs, with the number of values where there is more than one. Residual (at coarse taps 0, 16 and 31) and seed_boundary_dnl (at the three coarse boundaries) are over 20 mismatch seeds at each corner, inl and monotonic over 30 seeds of the model, model_seed_agreement over four seeds at tt, and the other rows are nominal. The Netlist column says what was simulated. "Schematic with extracted core" means that the interpolator, the replica and both mirrors are extracted from their layout (capacitance only) and every other block is its schematic with estimated wire loads; the model rows take every parameter from such a core deck at the same corner and seed. The tables are typed out by `scripts/datasheet_table.py` from the run's `spec/values.csv` (`--run "CI e528a13" --drawn dac,residual,vi_loop,startup,stress`), with the Netlist column of the model, logic and flow rows written in by hand, since signoff records command benches as configured.
 
 | Row | tt | slow_cold | fast_hot | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|
-| function_typical | -0.0458 LSB, 9 values | – | – | ±1 LSB | schematic with extracted core | CI e246aa1 |
-| function | -0.0458 LSB, 9 values | -0.0474 LSB, 9 values | -0.0482 LSB, 9 values | ±1 LSB | schematic with extracted core | CI e246aa1 |
-| residual | -4.758 nA, 60 values | -6.177 nA, 60 values | -3.777 nA, 60 values | ±10 nA | schematic with extracted core | CI e246aa1 |
-| boundary_dnl_bottom | -0.0071 LSB | -0.0052 LSB | -0.0188 LSB | ±0.5 LSB | schematic with extracted core | CI e246aa1 |
-| boundary_dnl_middle | 0.0251 LSB | 0.0255 LSB | 0.026 LSB | ±0.5 LSB | schematic with extracted core | CI e246aa1 |
-| boundary_dnl_top | 0.0228 LSB | 0.024 LSB | 0.0173 LSB | ±0.5 LSB | schematic with extracted core | CI e246aa1 |
-| calibration | 77.7 cycles | 77.65 cycles | 77.7 cycles | ≤ 100 cycles | schematic with extracted core | CI e246aa1 |
-| settling | 1.761 us, 2 values | 1.834 us, 2 values | 1.724 us, 2 values | ≤ 5 us | schematic with extracted core | CI e246aa1 |
-| buffer_phase_margin | 73.09 deg, 3 values | 74.44 deg, 3 values | 70.92 deg, 3 values | ≥ 55 deg | schematic | CI e246aa1 |
-| vi_phase_margin | 71.23 deg | 76.35 deg | 65.49 deg | ≥ 55 deg | schematic with extracted core | CI e246aa1 |
-| rail_phase_margin | 79.61 deg, 3 values | 79.94 deg, 3 values | 80.48 deg, 3 values | ≥ 55 deg | schematic | CI e246aa1 |
-| startup | 18.06 us | 22.44 us | 15.65 us | ≤ 50 us | schematic with extracted core | CI e246aa1 |
-| supply_current | 39.38 uA | – | – | ≤ 80 uA | schematic with extracted core | CI e246aa1 |
-| inl | to be filled | to be filled | to be filled | ±1 LSB | to be filled | to be filled |
-| monotonic | to be filled | to be filled | to be filled | ≥ 0 LSB | to be filled | to be filled |
-| model_agreement | to be filled | to be filled | to be filled | ±0.2 LSB | to be filled | to be filled |
-| logic_bench | to be filled | to be filled | to be filled | ≤ 0 | to be filled | to be filled |
-| logic_checks | to be filled | to be filled | to be filled | ≥ 32 | to be filled | to be filled |
-| logic_reset | to be filled | to be filled | to be filled | ≤ 0 | to be filled | to be filled |
-| flow_setup_slack | to be filled | to be filled | to be filled | ≥ 0 ns | to be filled | to be filled |
-| flow_hold_slack | to be filled | to be filled | to be filled | ≥ 0 ns | to be filled | to be filled |
-| flow_violations | to be filled | to be filled | to be filled | ≤ 0 | to be filled | to be filled |
-| gate_stress | 3.028 V, 6 values | 2.995 V, 6 values | 3.042 V, 6 values | ≤ 3.3 V | schematic with extracted core | CI e246aa1 |
-| seed_boundary_dnl | 0.1265 LSB, 60 values | 0.1274 LSB, 60 values | 0.1223 LSB, 60 values | ±0.5 LSB | schematic with extracted core | CI e246aa1 |
+| function_typical | -0.0458 LSB, 9 values | – | – | ±1 LSB | schematic with extracted core | CI e528a13 |
+| function | -0.0458 LSB, 9 values | -0.0474 LSB, 9 values | -0.0482 LSB, 9 values | ±1 LSB | schematic with extracted core | CI e528a13 |
+| residual | -4.758 nA, 60 values | -6.177 nA, 60 values | -3.777 nA, 60 values | ±10 nA | schematic with extracted core | CI e528a13 |
+| boundary_dnl_bottom | -0.0071 LSB | -0.0052 LSB | -0.0188 LSB | ±0.5 LSB | schematic with extracted core | CI e528a13 |
+| boundary_dnl_middle | 0.0251 LSB | 0.0255 LSB | 0.026 LSB | ±0.5 LSB | schematic with extracted core | CI e528a13 |
+| boundary_dnl_top | 0.0228 LSB | 0.024 LSB | 0.0173 LSB | ±0.5 LSB | schematic with extracted core | CI e528a13 |
+| calibration | 77.7 cycles | 77.65 cycles | 77.7 cycles | ≤ 100 cycles | schematic with extracted core | CI e528a13 |
+| settling | 1.761 us, 2 values | 1.834 us, 2 values | 1.724 us, 2 values | ≤ 5 us | schematic with extracted core | CI e528a13 |
+| buffer_phase_margin | 73.09 deg, 3 values | 74.44 deg, 3 values | 70.92 deg, 3 values | ≥ 55 deg | schematic | CI e528a13 |
+| vi_phase_margin | 71.23 deg | 76.35 deg | 65.49 deg | ≥ 55 deg | schematic with extracted core | CI e528a13 |
+| rail_phase_margin | 79.61 deg, 3 values | 79.94 deg, 3 values | 80.48 deg, 3 values | ≥ 55 deg | schematic | CI e528a13 |
+| startup | 18.06 us | 22.44 us | 15.65 us | ≤ 50 us | schematic with extracted core | CI e528a13 |
+| supply_current | 39.38 uA | – | – | ≤ 80 uA | schematic with extracted core | CI e528a13 |
+| inl | 0.2997 LSB, 30 values | 0.2977 LSB, 30 values | 0.3008 LSB, 30 values | ±1 LSB | model, parameters from the extracted core | CI e528a13 |
+| monotonic | 0.8778 LSB, 30 values | 0.8775 LSB, 30 values | 0.8748 LSB, 30 values | ≥ 0 LSB | model, parameters from the extracted core | CI e528a13 |
+| model_agreement | -0.00039 LSB, 3 values | – | – | ±0.2 LSB | model against the extracted core | CI e528a13 |
+| logic_bench | 0  | – | – | ≤ 0 | RTL in Icarus | CI e528a13 |
+| logic_checks | 28374 | – | – | ≥ 32 | RTL in Icarus | CI e528a13 |
+| logic_reset | 0  | – | – | ≤ 0 | RTL in Icarus | CI e528a13 |
+| flow_setup_slack | 499.6 ns, 2 values | – | – | ≥ 0 ns | routed logic | CI e528a13 |
+| flow_hold_slack | 0.1252 ns, 2 values | – | – | ≥ 0 ns | routed logic | CI e528a13 |
+| flow_violations | 0  | – | – | ≤ 0 | routed logic | CI e528a13 |
+| gate_stress | 3.028 V, 6 values | 2.995 V, 6 values | 3.042 V, 6 values | ≤ 3.3 V | schematic with extracted core | CI e528a13 |
+| seed_boundary_dnl | 0.1265 LSB, 60 values | 0.1274 LSB, 60 values | 0.1223 LSB, 60 values | ±0.5 LSB | schematic with extracted core | CI e528a13 |
+| flow_reset | 0  | – | – | ≤ 0 | routed netlist with the kit cell models in Icarus | CI e528a13 |
+| model_seed_agreement | -0.00038 LSB, 12 values | – | – | ±0.03 LSB | model against the extracted core | CI e528a13 |
+| model_boundary_dnl | -0.00379 LSB, 3 values | – | – | ±0.5 LSB | model, parameters from the extracted core | CI e528a13 |
 
-DNL over all codes (model, 30 resistor-mismatch seeds at each corner, no limit of its own): to be filled.
+DNL over all codes (model, 30 resistor-mismatch seeds at each corner, no limit of its own), from the model_inl runs of the same CI run: −0.122 to +0.126 LSB at tt, −0.122 to +0.126 LSB at slow_cold and −0.125 to +0.124 LSB at fast_hot.
 
 The rows of the same run that hold at one corner with a condition of their own are the start-up order case and the crossings of supply and temperature.
 
 | Row | Condition | tt | slow_cold | fast_hot | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| late_reference_residual | reference_delay = 40u | -3.137 nA, 3 values | – | – | ±10 nA | schematic with extracted core | CI e246aa1 |
-| residual_hot_low_supply | vdd = 2.7 | – | – | -3.486 nA, 3 values | ±10 nA | schematic with extracted core | CI e246aa1 |
-| residual_cold_high_supply | vdd = 3.6 | – | -2.72 nA, 3 values | – | ±10 nA | schematic with extracted core | CI e246aa1 |
-| vi_phase_margin_hot_low_supply | vdd = 2.7 | – | – | 65.51 deg | ≥ 55 deg | schematic with extracted core | CI e246aa1 |
-| vi_phase_margin_cold_high_supply | vdd = 3.6 | – | 76.42 deg | – | ≥ 55 deg | schematic with extracted core | CI e246aa1 |
-| buffer_phase_margin_hot_low_supply | vdd = 2.7 | – | – | 70.39 deg, 3 values | ≥ 55 deg | schematic | CI e246aa1 |
-| buffer_phase_margin_cold_high_supply | vdd = 3.6 | – | 75.29 deg, 3 values | – | ≥ 55 deg | schematic | CI e246aa1 |
-| startup_hot_low_supply | vdd = 2.7 | – | – | 16.13 us | ≤ 50 us | schematic with extracted core | CI e246aa1 |
-| startup_cold_high_supply | vdd = 3.6 | – | 21.11 us | – | ≤ 50 us | schematic with extracted core | CI e246aa1 |
+| late_reference_residual | reference_delay = 40u | -3.137 nA, 3 values | – | – | ±10 nA | schematic with extracted core | CI e528a13 |
+| residual_hot_low_supply | vdd = 2.7 | – | – | -3.486 nA, 3 values | ±10 nA | schematic with extracted core | CI e528a13 |
+| residual_cold_high_supply | vdd = 3.6 | – | -2.72 nA, 3 values | – | ±10 nA | schematic with extracted core | CI e528a13 |
+| vi_phase_margin_hot_low_supply | vdd = 2.7 | – | – | 65.51 deg | ≥ 55 deg | schematic with extracted core | CI e528a13 |
+| vi_phase_margin_cold_high_supply | vdd = 3.6 | – | 76.42 deg | – | ≥ 55 deg | schematic with extracted core | CI e528a13 |
+| buffer_phase_margin_hot_low_supply | vdd = 2.7 | – | – | 70.39 deg, 3 values | ≥ 55 deg | schematic | CI e528a13 |
+| buffer_phase_margin_cold_high_supply | vdd = 3.6 | – | 75.29 deg, 3 values | – | ≥ 55 deg | schematic | CI e528a13 |
+| startup_hot_low_supply | vdd = 2.7 | – | – | 16.13 us | ≤ 50 us | schematic with extracted core | CI e528a13 |
+| startup_cold_high_supply | vdd = 3.6 | – | 21.11 us | – | ≤ 50 us | schematic with extracted core | CI e528a13 |
 
 The drawn core's own configuration, in the same CI run, simulates the extracted core with the coarse string after a DC trim search.
 
 | Row | tt | slow_cold | fast_hot | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|
-| core_boundary_dnl | -0.003937 LSB, 3 values | -0.003218 LSB, 3 values | -0.006081 LSB, 3 values | ±0.5 LSB | extracted | CI e246aa1 |
+| core_boundary_dnl | -0.003937 LSB, 3 values | -0.003218 LSB, 3 values | -0.006081 LSB, 3 values | ±0.5 LSB | extracted | CI e528a13 |
 
 The residual_stretch row (±4 nA) is left out of the tables because it holds the same values as residual. It is missed at tt (−4.76 nA) and at slow_cold (−6.18 nA) and met at fast_hot, and as a stretch row it gates nothing. The supply current is the VDD current at mid-scale with the load and excludes the reference pins. The coarse string draws about 15.6 uA from VREFP into VREFN (1 V across 64 kohm, calculated, not simulated), and the replica sinks the 0.5 uA interpolator current into VREFN.
 
 ![INL and DNL over all codes](linearity.png)
 
-INL and DNL over all codes, model with 30 resistor-mismatch seeds: to be filled. `scripts/plot_linearity.py SWEEP.csv doc/linearity.png --title "..."` draws the plot from a CSV with a column of codes 0 to 1023 and one column of output voltage per seed, and prints the worst INL, the worst DNL and the smallest step of each seed.
+INL and DNL over all codes, model with the 30 resistor-mismatch seeds at tt of the CI run of commit e528a13: the worst INL is +0.30 LSB and the smallest step 0.88 LSB. `make linearity MODEL_RUN=<that run's spec/model_inl>` gathers the seeds' sweeps with `scripts/gather_sweeps.py`, and `scripts/plot_linearity.py SWEEP.csv doc/linearity.png --title "..."` draws the plot from a CSV with a column of codes 0 to 1023 and one column of output voltage per seed, and prints the worst INL, the worst DNL and the smallest step of each seed.
 
 ## Output noise
 
@@ -191,7 +194,7 @@ The other blocks are not drawn, so their area is an estimate. The script sums a 
 | buffer | 1 | 2,534 um² | 4,736 um² |
 | undrawn blocks | | | 164,286 um² |
 
-The drawn cells' own ratios run from 0.87 for the resistor arrays to 3.81 for the trimmed sink, so the undrawn blocks take between about 76,000 and 335,000 um², and 164,000 um² is the central estimate. The control logic is not in these tables. Its area comes from the placed and routed logic: to be filled. Routing between the blocks is not included either, so the analog macro is about 0.34 mm² before the logic and the top-level routing.
+The drawn cells' own ratios run from 0.87 for the resistor arrays to 3.81 for the trimmed sink, so the undrawn blocks take between about 76,000 and 335,000 um², and 164,000 um² is the central estimate. The control logic is not in these tables. The routed logic holds 6,984 um² of standard cells at 37% utilisation, about 19,000 um² of core area, from the flow's final report in the same CI run. Routing between the blocks is not included either, so the analog macro is about 0.34 mm² before the logic and the top-level routing.
 
 ![Drawn core: replica with the interpolator on top, pmirror, nmirror](core_layout.png)
 
@@ -201,10 +204,10 @@ The picture is made by `make picture`, and one drawn from the GDS above is ident
 
 | Figure | Run | Netlist | Script |
 |---|---|---|---|
-| Electrical characteristics | CI run of commit e246aa1, 2026-12-25 | schematic, schematic with extracted core, or extracted, by row | `scripts/datasheet_table.py` |
+| Electrical characteristics | CI run of commit e528a13, 2026-12-25 | schematic, schematic with extracted core, or extracted, by row | `scripts/datasheet_table.py` |
 | Full-scale step plot | dac bench at tt, deck of commit 0f10f2c, 2026-12-25, `build/dac_trace` | schematic with extracted core | `scripts/plot_step.py` |
 | Calibration plot | the same dac run | schematic with extracted core | `scripts/plot_calibration.py` |
-| INL and DNL plot | to be filled | model | `scripts/plot_linearity.py` |
+| INL and DNL plot | model_inl at tt in the CI run of commit e528a13, 2026-12-25 | model, parameters from the extracted core | `scripts/gather_sweeps.py`, `scripts/plot_linearity.py` |
 | Output noise | noise bench at tt, 2026-12-25, `build/noise` | schematic | `benches/noise.sp` |
 | Area of the drawn core | `make layout`, 2026-12-25 | GDS | `scripts/area_estimate.py` |
 | Area of the other blocks | estimate from the schematics | schematic | `scripts/area_estimate.py` |
