@@ -357,6 +357,33 @@ The supply and temperature crossings also run in CI as project rows
 slow_cold with 3.6 V). Process against passives, sf and fs stay in this
 recorded target.
 
+Longer sweeps
+-------------
+
+`make seeds` runs the residual bench over 200 mismatch seeds at tt and the
+model over 300 seeds at each corner, outside CI. Both ran on 2026-12-25
+with the benches of commit 2f39386 (the residual deck unchanged since
+e246aa1), as `signoff sim signoff/tintap.toml residual --corner tt --samples
+200 -j 3` and `signoff sim signoff/tintap.toml model_inl --corner
+tt,slow_cold,fast_hot --samples 300 -j 5`.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Runs
+     - Result
+   * - residual, 200 seeds at tt
+     - 203, all converged, 400 core-minutes by ngspice's own analysis time
+     - residual -4.89 to 4.18 nA at taps 0, 16 and 31 (within ±10 nA;
+       30 of 600 values outside the ±4 nA stretch), seed_boundary_dnl
+       -0.149 to 0.169 LSB, late reference and supply rows -3.16 to
+       0.31 nA
+   * - model_inl, 300 seeds at each corner
+     - 900, all ran
+     - INL -0.322 to 0.315 LSB (within ±1 LSB and the ±0.5 LSB stretch),
+       smallest step 0.809 LSB
+
 CPU time
 --------
 
