@@ -113,10 +113,14 @@ if reached
     let reached = time[length(time)-1] ge shift
     delete all
     option chgtol=1e-14
+  end
+end
+if reached
+  if shift gt 0
     let ramped = shift + 2e-6
     stop when time > $&ramped
     resume
-    let reached = reached and (time[length(time)-1] ge ramped)
+    let reached = time[length(time)-1] ge ramped
     delete all
     option chgtol=1e-12
   end
