@@ -7,7 +7,9 @@ Tintap residual bench, DC walk with comparator decisions
 * Use KLU, since each resistor body of the extracted replica is a floating net
 .option method=gear reltol=1e-4 klu
 * Tighten the current and charge tolerances, since the latch release otherwise stalls the time step at vrefp at ff and wcs
-.option abstol=1e-13 chgtol=1e-16
+* An abstol of 1e-13 let the operating point stop on a wrong solution of the
+* floating resistor-body nets, 68 nA off at code 16 on one fast_hot seed
+.option abstol=1e-16 chgtol=1e-16
 * The comparator's storage plates float in DC while auto-zero is open
 .option rshunt=1e12
 * Start the V-to-I loop from its working point
@@ -88,7 +90,7 @@ iprobe 0 xdac.ib dc 0 ac 1
 
 .control
 set num_threads=1
-save v(xdac.ib) v(xdac.xcore.ct) v(comparator_out) v(vrefp) v(vrefn) v(xdac.t31) v(xdac.xcore.top)
+save v(xdac.ib) v(xdac.xcore.x) v(xdac.xcore.ct) v(comparator_out) v(vrefp) v(vrefn) v(xdac.t31) v(xdac.xcore.top)
 + v(xdac.xcore.c1) v(xdac.xcore.c15) v(xdac.xcore.c16) v(xdac.xcore.c30) v(xdac.xcore.c31)
 + @n.xdac.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] @n.xdac.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids] @n.xdac.xcore.xsense.xsense1.nr1[ibody]
 * Declare the search state before any analysis, so that it lives in the constant plot
@@ -163,6 +165,20 @@ op
 let residual_middle = (2 * ((v(xdac.ib) - v(xdac.xcore.ct)) ge 0) - 1) * (@n.xdac.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] + @n.xdac.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids]) - @n.xdac.xcore.xsense.xsense1.nr1[ibody]
 let current = residual_middle * 1e9
 echo "residual: trim code 16, $&current nA in DC"
+
+* Check the operating point before the walk trusts it
+* X must sit at VREFP, and the untrimmed residual within the trim range of 16 steps.
+let x_error = v(xdac.xcore.x) - v(vrefp)
+let x_error_mv = x_error * 1000
+echo "residual: X - VREFP = $&x_error_mv mV in DC"
+if abs(x_error) gt 5e-3
+  echo "residual: the operating point has X away from VREFP"
+  meas tran no_working_point when v(no_such_node)=1
+end
+if abs(residual_middle) gt 16 * step
+  echo "residual: the operating point is outside the trim range, so every trial is decided in transient"
+  let near_balance = 1
+end
 ac dec 10 10k 10meg
 let impedance = mag(v(xdac.ib) - v(xdac.xcore.ct))
 let corner_level = impedance[0] / sqrt(2)
@@ -170,6 +186,10 @@ meas ac corner_hz when impedance=$&corner_level fall=1
 let tau = 1e6 / (2 * pi * corner_hz)
 echo "sense_tau_us = $&tau"
 alter @vstep_run[pwl] = [ 0 $&high 1 $&high ]
+
+* Loosen abstol for the transients
+* At 1e-16 their own operating points fell into the second state of vi_amp.
+option abstol=1e-13
 
 * Walk the SAR as the logic does, keeping a bit while the sink is below the source
 * Far from the balance the sign comes from code 16 and the nominal trim step of
@@ -338,6 +358,16 @@ while settled eq 0
   * Play the decisions and the final code
   destroy all
   tran 50n $&stop 0 200n
+
+  * Check that the transient started at the working point
+  meas tran x_start find v(xdac.xcore.x) at=0
+  meas tran reference_start find v(vrefp) at=0
+  let x_error = x_start - reference_start
+  if abs(x_error) gt 5e-3
+    let x_error_mv = x_error * 1000
+    echo "residual: the transient started with X $&x_error_mv mV from VREFP"
+    meas tran no_working_start when v(no_such_node)=1
+  end
   let residual = (2 * ((v(xdac.ib) - v(xdac.xcore.ct)) ge 0) - 1) * (@n.xdac.xcore.xsense.xrun.xn.nsg13_hv_nmos[ids] + @n.xdac.xcore.xsense.xrun.xp.nsg13_hv_pmos[ids]) - @n.xdac.xcore.xsense.xsense1.nr1[ibody]
   let settled = 1
   let index = 0

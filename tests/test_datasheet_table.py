@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from table_runner import run_table
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "datasheet_table.py"
@@ -40,15 +41,7 @@ stretch = true
 
 
 def run(tmp_path, rows, drawn="amp"):
-    config = tmp_path / "signoff" / "block.toml"
-    config.parent.mkdir(exist_ok=True)
-    config.write_text(LIMITS)
-    values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\n" + "".join(f"{row}\n" for row in rows))
-    result = subprocess.run([sys.executable, str(SCRIPT), str(values), str(config), "--run", "CI abc",
-                             "--drawn", drawn], capture_output=True, text=True)
-    print(result.stdout, result.stderr)
-    return result
+    return run_table(SCRIPT, tmp_path, LIMITS, rows, ["--run", "CI abc", "--drawn", drawn])
 
 
 def line_of(result, name):

@@ -5,6 +5,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from table_runner import run_table
 
 ROOT = Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "scripts" / "results_table.py"
@@ -25,13 +26,7 @@ unit = "mV"
 
 
 def run(tmp_path, rows, extra=()):
-    config = tmp_path / "signoff" / "block.toml"
-    config.parent.mkdir(exist_ok=True)
-    config.write_text(LIMITS)
-    values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\n" + "".join(f"{row}\n" for row in rows))
-    return subprocess.run([sys.executable, str(SCRIPT), str(values), str(config), *extra],
-                          capture_output=True, text=True)
+    return run_table(SCRIPT, tmp_path, LIMITS, rows, extra)
 
 
 # Pick the least margin in either order
