@@ -67,7 +67,7 @@ crossings: venv rtl layout model
 
 # Measure the comparator and V-to-I offsets over mismatch seeds, outside CI
 finds: venv rtl layout model
-	signoff sim extra/tintap_extra.toml comparator_offset --corner tt,fast_hot --samples 8 -j $(JOBS) --out build/finds/comparator
+	signoff sim extra/tintap_extra.toml comparator_offset --corner tt,fast_hot --samples 20 -j $(JOBS) --out build/finds/comparator
 	signoff sim extra/tintap_extra.toml vi_offset --corner tt --samples 60 -j $(JOBS) --out build/finds/vi
 
 # Run the residual bench over 200 mismatch seeds at tt and the model over 300

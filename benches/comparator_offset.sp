@@ -66,7 +66,7 @@ xlogic_load compare_out 0 cparasitic c=5f
 
 .control
 set num_threads=1
-save v(compare_out) v(ib) v(ct) v(vsw) v(vdd_logic)
+save v(compare_out) v(ib) v(ct) v(vsw) v(vdd_logic) v(xcomparator.gain_p) v(xcomparator.gain_n)
 
 * Run four decisions
 echo "comparator offset: 4 decisions of +0.5, -0.5, -0.5 and +0.5 mV"
@@ -97,5 +97,31 @@ foreach edge 31.95u 43.95u 55.95u 67.95u
   let index = index + 1
 end
 echo "wrong_decisions = $&wrong"
+
+* Fit the input-referred offset
+* The gain-stage output (the latch input) is read 50 ns before each latch
+* edge against the input at that moment, and a least-squares line through
+* the four points gives the input at which it crosses zero. The figure leaves
+* out the latch's own offset and the kick of its rising tail, which divide by
+* the gain ahead of the latch (70 or more), and it reads the gain stage by its
+* internal node names.
+let inputs = vector(4)
+let outputs = vector(4)
+let index = 0
+foreach edge 29.95u 41.95u 53.95u 65.95u
+  meas tran read_ib find v(ib) at=$edge
+  meas tran read_ct find v(ct) at=$edge
+  meas tran read_gain_p find v(xcomparator.gain_p) at=$edge
+  meas tran read_gain_n find v(xcomparator.gain_n) at=$edge
+  let inputs[index] = (read_ib - read_ct)*1000
+  let outputs[index] = (read_gain_p - read_gain_n)*1000
+  let index = index + 1
+end
+let input_mean = mean(inputs)
+let output_mean = mean(outputs)
+let slope = mean((inputs-input_mean)*(outputs-output_mean))/mean((inputs-input_mean)*(inputs-input_mean))
+let offset = input_mean - output_mean/slope
+echo "gain_at_latch = $&slope"
+echo "offset_mv = $&offset"
 .endc
 .end

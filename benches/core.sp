@@ -129,6 +129,8 @@ xgate31 c31 ct idle_on idle_off vsw 0 tgate
 xconverter vdd 0 vrefp x follower ib_vi vi_amp
 xreplica x vrefn 0 replica
 xsource vdd follower top sink_in mirror_cascode 0 pmirror
+* The dump port is on VSW here, not on the core's dump follower: an idle
+* leg's drain reaches nothing that this deck measures.
 xsink 0 sink_in ib trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 centre_on trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 centre_off vsw ib_nm nmirror
 
 * Drawn interpolator

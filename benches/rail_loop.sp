@@ -51,9 +51,9 @@ xswitch8 tap common sel8 selb8 vsw 0 tgate
 * The product has 74 level shifters (10 in the core, 32 in each multiplexer)
 * and 65 tgates. Each shifter loads VSW with 37 fF (its 30 fF output capacitor
 * through the conducting PMOS), each tgate with 3.5 fF, the idle comparator
-* with 63 fF, the sink's dump node with 30 fF, and the core's wire with
-* 200 fF: 66 x 37 + 57 x 3.5 + 63 + 30 + 200 fF = 2.93 pF.
-xrest vsw 0 cparasitic c=2.93p
+* with 63 fF, and the core's wire with 200 fF:
+* 66 x 37 + 57 x 3.5 + 63 + 200 fF = 2.90 pF.
+xrest vsw 0 cparasitic c=2.90p
 
 * start the divider near its regulated state
 * Without this the first Newton step finds a singular matrix at a divider tap.

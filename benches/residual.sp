@@ -40,9 +40,11 @@ rreset reset_source reset_n 1k
 creset reset_n 0 20f
 
 * Play taps 0, 16 and 31 after calibration with 5 ns edges through 1 kohm
+* Each tap is read 9.75 us after its select changes, since the drawn sink couples
+* the step into its mirror gate with a time constant of about 2.4 us
 * CODE[9] selects tap 16, and CODE[9:5] all high select tap 31
-vtap16 tap16_source 0 pwl(0 0 {shift+135.5u} 0 {shift+135.505u} {vdd_logic})
-vtap31 tap31_source 0 pwl(0 0 {shift+141.5u} 0 {shift+141.505u} {vdd_logic})
+vtap16 tap16_source 0 pwl(0 0 {shift+139.5u} 0 {shift+139.505u} {vdd_logic})
+vtap31 tap31_source 0 pwl(0 0 {shift+150.5u} 0 {shift+150.505u} {vdd_logic})
 rcode9 tap16_source code9 1k
 rcode8 tap31_source code8 1k
 rcode7 tap31_source code7 1k
@@ -84,7 +86,7 @@ rload vout 0 100k
 cload vout 0 10p
 
 * Hold the step at 250 ns or less, so each clock half-cycle holds a time point
-.tran 10n {shift+147u} 0 250n uic
+.tran 10n {shift+162u} 0 250n uic
 
 .control
 set num_threads=1
@@ -183,12 +185,12 @@ end
 echo "trim_code = $&trim_code"
 
 * Average the residual at taps 0, 16 and 31
-let tap0_from = shift + 135e-6
-let tap0_to = shift + 136e-6
-let tap16_from = shift + 141e-6
-let tap16_to = shift + 142e-6
-let tap31_from = shift + 146e-6
-let tap31_to = shift + 147e-6
+let tap0_from = shift + 139e-6
+let tap0_to = shift + 140e-6
+let tap16_from = shift + 150e-6
+let tap16_to = shift + 151e-6
+let tap31_from = shift + 161e-6
+let tap31_to = shift + 162e-6
 * Take the residual from IB into CT, where ibody counts the other way
 * PSP reports ids unsigned when the channel runs source to drain, so the switch voltage gives its direction
 let direction = 2 * ((v(xdac.ib) - v(xdac.xcore.ct)) ge 0) - 1

@@ -331,15 +331,17 @@ while settled eq 0
   let now2 = next2
   let now3 = next3
   let now4 = next4
+  * Hold each later tap 11 us, since the drawn sink couples each tap step into
+  * its mirror gate, which recovers with a time constant of about 2.4 us
   let tap_change = at + 10e-6
   let tap_change_edge = tap_change + edge
-  let tap_last = at + 16e-6
+  let tap_last = at + 21e-6
   let tap_last_edge = tap_last + edge
   let tap_change_on = tap_change + 20e-9
   let tap_change_on_edge = tap_change_on + edge
   let tap_last_on = tap_last + 20e-9
   let tap_last_on_edge = tap_last_on + edge
-  let stop = at + 22e-6
+  let stop = at + 32e-6
   alter @vstep_enable[pwl] = [ 0 $&high $&at $&high $&at_edge 0 ]
   alter @vstep_centre[pwl] = [ 0 0 $&at 0 $&at_edge $&high ]
   alter @vstep_tap16[pwl] = [ 0 $&high $&tap_change $&high $&tap_change_edge 0 ]
@@ -403,14 +405,14 @@ meas tran span_16 avg v(xdac.xcore.top) from=$&window_from to=$&window_to
 meas tran ib_16 avg v(xdac.ib) from=$&window_from to=$&window_to
 meas tran c15_16 avg v(xdac.xcore.c15) from=$&window_from to=$&window_to
 meas tran c16_16 avg v(xdac.xcore.c16) from=$&window_from to=$&window_to
-let window_from = at + 15e-6
-let window_to = at + 16e-6
+let window_from = at + 20e-6
+let window_to = at + 21e-6
 meas tran residual_0 avg residual from=$&window_from to=$&window_to
 meas tran fine_0 avg fine_of from=$&window_from to=$&window_to
 meas tran base_0 avg v(vrefn) from=$&window_from to=$&window_to
 meas tran c1_0 avg v(xdac.xcore.c1) from=$&window_from to=$&window_to
-let window_from = at + 21e-6
-let window_to = at + 22e-6
+let window_from = at + 31e-6
+let window_to = at + 32e-6
 meas tran residual_31 avg residual from=$&window_from to=$&window_to
 meas tran fine_31 avg fine_of from=$&window_from to=$&window_to
 meas tran c30_31 avg v(xdac.xcore.c30) from=$&window_from to=$&window_to

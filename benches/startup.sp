@@ -50,6 +50,8 @@ xshift_trim2 0 trim_on2 trim_off2 vdd_logic vsw 0 level_shifter
 xshift_trim3 0 trim_on3 trim_off3 vdd_logic vsw 0 level_shifter
 xshift_trim4 vdd_logic trim_on4 trim_off4 vdd_logic vsw 0 level_shifter
 xshift_centre 0 centre_on centre_off vdd_logic vsw 0 level_shifter
+* The dump port is on VSW here, not on the core's dump follower: an idle
+* leg's drain reaches nothing that this deck measures.
 xnmirror 0 o2 t0 trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 centre_on trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 centre_off vsw ib_nm nmirror
 
 * Use KLU, since each resistor body of the extracted replica is a floating net

@@ -50,7 +50,9 @@ rload buffer_out 0 100k
 * centring leg turns on with calibration done at 17 us.
 xsource sink_in ib_vi vdd vdd sg13_hv_pmos w=2u l=8u  ; 0.5 uA as from the source mirror
 vsink_out mirror_out 0 0.8
-xsink 0 sink_in mirror_out trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 centre_on trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 centre_off vsw ib_nm nmirror
+xsink 0 sink_in mirror_out trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 centre_on trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 centre_off dump ib_nm nmirror
+xdump_follower vdd ib_nm dump 0 sg13_hv_nmos w=5u l=2u  ; the core's dump follower
+xwire_dump dump 0 cparasitic c=10f
 vtrim0 trim0_source 0 pwl(0 0 12u 0 12.005u {vdd_logic} 14u {vdd_logic} 14.005u 0 16u 0 16.005u {vdd_logic})
 rtrim0 trim0_source trim0_in 1k
 vcentre centre_source 0 pwl(0 0 17.5u 0 17.505u {vdd_logic})
@@ -160,7 +162,7 @@ echo "max_gate_v = $&worst"
 
 echo "comparator"
 let worst = 0
-foreach pair v(xcomparator.pbias)-v(vdd) v(enb)-v(ib_cmp) v(enb)-v(xcomparator.pbias) v(xcomparator.pbias)-v(xcomparator.tail) v(inp)-v(xcomparator.tail) v(inp)-v(xcomparator.preamp_n) v(inn)-v(xcomparator.tail) v(inn)-v(xcomparator.preamp_p) v(az)-v(xcomparator.tail) v(az)-v(xcomparator.sample_p) v(azb)-v(xcomparator.tail) v(azb)-v(xcomparator.sample_p) v(az)-v(xcomparator.sample_n) v(azb)-v(xcomparator.sample_n) v(latch) v(latch)-v(xcomparator.latch_tail)
+foreach pair v(xcomparator.pbias)-v(vdd) v(enb)-v(ib_cmp) v(enb)-v(xcomparator.pbias) v(xcomparator.pbias)-v(xcomparator.tail) v(inp)-v(xcomparator.tail) v(inp)-v(xcomparator.preamp_n) v(inn)-v(xcomparator.tail) v(inn)-v(xcomparator.preamp_p) v(az)-v(xcomparator.gain_n) v(az)-v(xcomparator.sample_p) v(azb)-v(xcomparator.gain_n) v(azb)-v(xcomparator.sample_p) v(az)-v(xcomparator.gain_p) v(az)-v(xcomparator.sample_n) v(azb)-v(xcomparator.gain_p) v(azb)-v(xcomparator.sample_n) v(latch) v(latch)-v(xcomparator.latch_tail)
   let term = vecmax(abs($pair))
   echo "$pair $&term"
   let worst = (worst+term+abs(worst-term))/2
@@ -184,12 +186,17 @@ echo "max_gate_v = $&worst"
 
 echo "nmirror_switches"
 let worst = 0
-foreach pair v(trim_on4)-v(xsink.leg4) v(trim_on4)-v(xsink.sum) v(trim_off4)-v(xsink.leg4) v(trim_off4)-v(vsw) v(trim_on3)-v(xsink.leg3) v(trim_on3)-v(xsink.sum) v(trim_off3)-v(xsink.leg3) v(trim_off3)-v(vsw) v(trim_on2)-v(xsink.leg2) v(trim_on2)-v(xsink.sum) v(trim_off2)-v(xsink.leg2) v(trim_off2)-v(vsw)
+foreach pair v(trim_on4)-v(xsink.leg4) v(trim_on4)-v(xsink.sum) v(trim_off4)-v(xsink.leg4) v(trim_off4)-v(dump) v(trim_on3)-v(xsink.leg3) v(trim_on3)-v(xsink.sum) v(trim_off3)-v(xsink.leg3) v(trim_off3)-v(dump) v(trim_on2)-v(xsink.leg2) v(trim_on2)-v(xsink.sum) v(trim_off2)-v(xsink.leg2) v(trim_off2)-v(dump)
   let term = vecmax(abs($pair))
   echo "$pair $&term"
   let worst = (worst+term+abs(worst-term))/2
 end
-foreach pair v(trim_on1)-v(xsink.leghalf) v(trim_on1)-v(xsink.sum) v(trim_off1)-v(xsink.leghalf) v(trim_off1)-v(vsw) v(trim_on0)-v(xsink.legquarter) v(trim_on0)-v(xsink.sum) v(trim_off0)-v(xsink.legquarter) v(trim_off0)-v(vsw) v(centre_on)-v(xsink.legeighth) v(centre_on)-v(xsink.sum) v(centre_off)-v(xsink.legeighth) v(centre_off)-v(vsw)
+foreach pair v(trim_on1)-v(xsink.leghalf) v(trim_on1)-v(xsink.sum) v(trim_off1)-v(xsink.leghalf) v(trim_off1)-v(dump) v(trim_on0)-v(xsink.legquarter) v(trim_on0)-v(xsink.sum) v(trim_off0)-v(xsink.legquarter) v(trim_off0)-v(dump) v(centre_on)-v(xsink.legeighth) v(centre_on)-v(xsink.sum) v(centre_off)-v(xsink.legeighth) v(centre_off)-v(dump)
+  let term = vecmax(abs($pair))
+  echo "$pair $&term"
+  let worst = (worst+term+abs(worst-term))/2
+end
+foreach pair v(ib_nm)-v(dump) v(ib_nm)-v(vdd) v(ib_nm)
   let term = vecmax(abs($pair))
   echo "$pair $&term"
   let worst = (worst+term+abs(worst-term))/2

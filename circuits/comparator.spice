@@ -57,20 +57,23 @@ xload_n14 load_n13 vss vss rhigh w=1u l=135u  ; unit
 xstore_p sample_p preamp_p cap_cmim w=9u l=9u  ; 0.12 pF, five time constants of the 2.8 Mohm load in the 2 us auto-zero
 xstore_n sample_n preamp_n cap_cmim w=9u l=9u  ; 0.12 pF, bottom plate on the preamp side
 
-* auto-zero switches to the tail node
-xzero_pn sample_p az tail vss sg13_hv_nmos w=1u l=0.6u  ; small, matched charge injection
-xzero_pp sample_p azb tail vsw sg13_hv_pmos w=1u l=0.5u  ; small, matched charge injection
-xzero_nn sample_n az tail vss sg13_hv_nmos w=1u l=0.6u  ; small, matched charge injection
-xzero_np sample_n azb tail vsw sg13_hv_pmos w=1u l=0.5u  ; small, matched charge injection
+* auto-zero switches, gain pair as diodes
+* Each switch ties a gain-pair gate to its own drain, so the gain stage's
+* offset is stored on the storage capacitors with the preamp's and the
+* latch sees about one gain-stage offset instead of its gain times that.
+xzero_pn sample_p az gain_n vss sg13_hv_nmos w=1u l=0.6u  ; small, matched charge injection
+xzero_pp sample_p azb gain_n vsw sg13_hv_pmos w=1u l=0.5u  ; small, matched charge injection
+xzero_nn sample_n az gain_p vss sg13_hv_nmos w=1u l=0.6u  ; small, matched charge injection
+xzero_np sample_n azb gain_p vsw sg13_hv_pmos w=1u l=0.5u  ; small, matched charge injection
 
 * gain stage between storage and latch
 * With the latch on the floating storage nodes, its rising tail kicked them
 * by 0.4 V and its own offset divided only by the preamp gain, so 0.5 mV
-* inputs failed on some mismatch seeds. This stage is not auto-zeroed, but its
-* offset divides by the preamp gain, and it shields the storage nodes.
+* inputs failed on some mismatch seeds. This stage shields the storage nodes,
+* and its offset is stored through the diode connection above.
 xtail2 tail2 pbias vdd vdd sg13_hv_pmos w=2u l=8u  ; 0.5 uA, half the diode
 xtail2_keep vdd vdd_logic tail2 vss sg13_hv_nmos w=0.5u l=4u  ; holds the idle tail as xtail_keep does
-xgain_p gain_n sample_p tail2 tail2 sg13_hv_pmos w=10u l=2u  ; 1 mV threshold sigma, divided by the preamp gain at the input
+xgain_p gain_n sample_p tail2 tail2 sg13_hv_pmos w=10u l=2u  ; 1 mV threshold sigma, stored in auto-zero
 xgain_n gain_p sample_n tail2 tail2 sg13_hv_pmos w=10u l=2u  ; body at source
 
 * gain stage loads, thirteen units a side

@@ -29,7 +29,14 @@ xcoarse vss vdd_logic vsw ct vrefn c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c1
 xconverter vdd vss vrefp x follower ib_vi vi_amp
 xreplica x vrefn vss replica
 xsource vdd follower top sink_in mirror_cascode vss pmirror
-xsink vss sink_in ib trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 centre_on trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 centre_off vsw ib_nm nmirror
+xsink vss sink_in ib trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 centre_on trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 centre_off dump ib_nm nmirror
+
+* Hold the dump node at the summing node
+* An idle leg's drain then sits within about 20 mV of its level when switched
+* in, so a leg steered to the sink has no swing to couple into the mirror gate.
+* The node needs no bleed. With every leg on, nothing is steered from it, and
+* it floats up to about 0.7 V on leakage.
+xdump_follower vdd ib_nm dump vss sg13_hv_nmos w=5u l=2u  ; output cascode's 12.5 nA/um at the 4 idle units near the balance, so the source sits at the summing node
 
 * Interpolator
 xinterp ib t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 top vss interp
@@ -44,6 +51,7 @@ xwire_ct ct vss cparasitic c=20f
 xwire_ib ib vss cparasitic c=20f
 xwire_x x vss cparasitic c=10f
 xwire_top top vss cparasitic c=10f
+xwire_dump dump vss cparasitic c=10f
 xwire_vsw vsw vss cparasitic c=200f
 
 .ends tintap_core
