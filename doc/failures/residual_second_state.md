@@ -1,4 +1,4 @@
-# A second DC state of the V-to-I loop
+# V-to-I loop caught in an unsettled operating point
 
 At tt with VDD = 3.6 V, and on some mismatch seeds at tt, the residual bench's operating point settled with X at 0.84 V instead of 1.3 V (`signoff sim signoff/tintap.toml residual --corner tt --samples 2`, runs tt_vdd_3.6 and tt_sample_2). In that state the input pair of vi_amp steers its whole tail into one folding branch (fold2 at 0.50 V, fold1 at 0.26 V), the amplifier output stalls near 1.4 V, and the follower carries 0.27 uA. The interpolator current is then about half its value and the trim no longer moves the residual, so the comparator decided every trial against the walk.
 
@@ -45,11 +45,11 @@ The nmos bias of attempt 3 cost 0.5 uA for no gain in start-up time, so the desi
 
 ## The clamp
 
-An NMOS from VDD to the amplifier output has its gate at VREFP plus one PMOS source-gate voltage (a PMOS follower whose gate is VREFP and which draws no current from it). From zero it lifts the output to about 1.3 V within 2 us. In the working state its gate is 0.43 to 0.50 V above the output and its source sits 1.7 to 2.0 V above its body, so it is below threshold. It passes 4 pA at fast_hot and less than 5 fA at tt and slow_cold (ammeter copy of the core, build/vi_amp/probe12). That current flows into the amplifier output, not into X. The follower that sets the clamp's gate draws 0.25 uA from VDD, the clamp's whole cost.
+An NMOS from VDD to the amplifier output has its gate at VREFP plus one PMOS source-gate voltage (a PMOS follower whose gate is VREFP and which draws no current from it). From zero it lifts the output to about 1.3 V within 2 us. In the working state its gate is 0.43 to 0.50 V above the output and its source sits 1.7 to 2.0 V above its body, so it is below threshold. It passes 4 pA at fast_hot and less than 5 fA at tt and slow_cold (ammeter copy of the core, build/vi_amp/probe12). That current flows into the amplifier output, not into X. The follower that sets the clamp's gate drew 0.25 uA from VDD, the clamp's whole cost, and now draws about 60 nA ("Supply current" in "V-to-I amplifier offset too large").
 
 ## Where it stands
 
-The loop has one DC state. With the clamp it starts up in 6.2 to 8.4 us from a zero state, where it took 14.5 to 16.2 us before. A plain operating point now lands X near VREFP at every corner and supply and on all 20 seeds. Where gmin stepping fails, though, the result is still a 10 us snapshot. X is then close to VREFP, but other nodes (the pmirror, the interpolator current) may not have settled. For a reliable operating point, a bench needs nodesets or a longer transient operating point (`optran 1 1 1 100n 40u 0`), or the homotopies must succeed on the extracted cells.
+The loop has one DC state. With the clamp it starts up in 6.2 to 8.4 us from a zero state (6.2 to 9.3 us since the supply current was cut), where it took 14.5 to 16.2 us before. A plain operating point now lands X near VREFP at every corner and supply and on all 20 seeds. Where gmin stepping fails, though, the result is still a 10 us snapshot. X is then close to VREFP, but other nodes (the pmirror, the interpolator current) may not have settled. For a reliable operating point, a bench needs nodesets or a longer transient operating point (`optran 1 1 1 100n 40u 0`), or the homotopies must succeed on the extracted cells.
 
 After the last change, the whole-circuit benches at tt read as follows (`signoff sim signoff/tintap.toml BENCH --corner tt`, run folders build/vi_amp/startup_check, residual_check, residual_seeds and dac_check).
 

@@ -4,4 +4,4 @@ The vi_offset bench solved one operating point with nodesets on X, the follower 
 
 The bench now ramps the supplies, references and bias from zero in 2 us, as the product powers up, and averages X − VREFP from 50 to 60 us. Every one of 60 seeds reached the working state, with 0.65 mV at 1 sigma, at about 15 s a seed.
 
-That state was not a DC state of vi_amp but the unsettled end of ngspice's 10 us transient operating point, which the loop took 14.5 to 16.2 us to outrun from a zero state ("A second DC state of the V-to-I loop"). With the start-up clamp in vi_amp, a plain operating point of the same circuit lands in the working state on 20 of 20 seeds at tt. The bench keeps its power-up ramp, which reads the settled offset.
+That state was not a DC state of vi_amp but the unsettled end of ngspice's 10 us transient operating point, which the loop took 14.5 to 16.2 us to outrun from a zero state ("V-to-I loop caught in an unsettled operating point"). With the start-up clamp in vi_amp, a plain operating point of the same circuit lands in the working state on 20 of 20 seeds at tt. The bench keeps its power-up ramp, which reads the settled offset.
