@@ -60,8 +60,10 @@ xnmirror 0 o2 t0 trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 centre_on trim_off
 set num_threads=1
 save i(vmeter1) v(x) v(vdd) v(xvi.gate) v(d0) v(vsw)
 
-* Run the ramp
-tran 20n 90u 0 50n
+* Run the ramp from an unpowered state
+* The operating point with VREFP and IBIAS present at VDD = 0 did not converge at
+* slow_cold once the V-to-I input pair grew to 40/16, so every node starts at 0 V.
+tran 20n 90u 0 50n uic
 echo "progress: transient done"
 
 * Report the rail

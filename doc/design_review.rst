@@ -357,6 +357,61 @@ The supply and temperature crossings also run in CI as project rows
 slow_cold with 3.6 V). Process against passives, sf and fs stay in this
 recorded target.
 
+Design items closed after the review
+-----------------------------------
+
+Five items of the pending list were worked on 2026-12-25 and landed in
+commits 8525f5c and fbe9cb2. Each failure note gives the attempts, the
+commands and the run folders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 42 40
+
+   * - Item
+     - Change
+     - Result
+   * - Comparator offset (budget 0.5 mV)
+     - The auto-zero switches tie each gain-pair gate to its own drain, so
+       the gain stage's offset is stored with the preamp's. A larger
+       storage capacitor with a larger gain pair gained nothing.
+     - 3 sigma plus mean 0.053 mV at tt and 0.119 mV at fast_hot over 20
+       seeds, 0.103 mV at slow_cold over 8, against 0.71 and 1.18 mV
+       before; every ±0.5 mV input decided right ("Comparator latch
+       offset under mismatch")
+   * - V-to-I offset (budget 2 mV)
+     - Input pair 40/16, 533 kohm under the sinks, 8/16 load cascodes.
+     - 1.18 mV at 3 sigma plus mean over 60 seeds at tt, against 2.02 mV;
+       phase margin 66.5 degrees or more ("V-to-I amplifier offset too
+       large")
+   * - V-to-I second state
+     - Shown to be the unsettled end of ngspice's 10 us transient
+       operating point, not a DC state. A start-up clamp on the amplifier
+       output starts the loop in 6.2 to 9.3 us from zero.
+     - A plain operating point lands X at VREFP at every corner and supply
+       and on 20 of 20 seeds ("V-to-I loop caught in an unsettled
+       operating point")
+   * - Trim leg settling
+     - A source follower on the sink's cascode bias holds the dump node at
+       the summing node, instead of VSW. The residual bench reads each tap
+       9.75 us after its select changes.
+     - The calibration's sense current moves by 0.37 nA or less over the
+       last 4 us of a sense phase, against 4.9 nA; the tap reads stand
+       within 0.2 nA of settled ("Trim legs left a slow residual tail",
+       "Residual read before it settled")
+   * - Residual walk
+     - Five attempts, among them abstol 1e-16 for its DC point, which
+       removed a false convergence on floating resistor-body nets.
+     - Out of reach: 7 of 60 runs still wrong ("DC-walk residual bench
+       failed in CI"); the residual rows come from the full transient
+       bench
+
+One item stays open out of reach: vi_amp draws 2.83 to 2.90 uA with the
+bench's bias source, but 3.08 to 3.11 uA with an ideal 1 uA, against its
+3 uA budget, after five attempts ("Supply current" in "V-to-I amplifier
+offset too large"). The longer sweeps below ran before these changes and
+were not run again.
+
 Longer sweeps
 -------------
 

@@ -187,14 +187,14 @@ The other blocks are not drawn, so their area is an estimate. The script sums a 
 | level_shifter | 10 | 931 um² | 1,740 um² |
 | coarse_string | 1 | 11,750 um² | 21,959 um² |
 | coarse_mux | 1 | 3,295 um² | 6,157 um² |
-| vi_amp | 1 | 19,796 um² | 36,995 um² |
+| vi_amp | 1 | 27,589 um² | 51,558 um² |
 | cal_switch | 1 | 1,261 um² | 2,356 um² |
 | comparator | 1 | 20,378 um² | 38,081 um² |
 | fine_mux | 1 | 3,295 um² | 6,157 um² |
 | buffer | 1 | 2,534 um² | 4,736 um² |
-| undrawn blocks | | | 164,286 um² |
+| undrawn blocks | | | 178,850 um² |
 
-The drawn cells' own ratios run from 0.87 for the resistor arrays to 3.81 for the trimmed sink, so the undrawn blocks take between about 76,000 and 335,000 um², and 164,000 um² is the central estimate. The control logic is not in these tables. The routed logic holds 6,984 um² of standard cells at 37% utilisation, about 19,000 um² of core area, from the flow's final report in the same CI run. Routing between the blocks is not included either, so the analog macro is about 0.34 mm² before the logic and the top-level routing.
+The drawn cells' own ratios run from 0.87 for the resistor arrays to 3.81 for the trimmed sink, so the undrawn blocks take between about 83,000 and 364,000 um², and 179,000 um² is the central estimate. The control logic is not in these tables. The routed logic holds 6,984 um² of standard cells at 37% utilisation, about 19,000 um² of core area, from the flow's final report in the same CI run. Routing between the blocks is not included either, so the analog macro is about 0.36 mm² before the logic and the top-level routing.
 
 ![Drawn core: replica with the interpolator on top, pmirror, nmirror](core_layout.png)
 
