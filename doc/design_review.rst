@@ -165,7 +165,8 @@ CPU time.
        CI as residual_walk. The failure notes "Residual bench time
        points on the clock", "Power-up steps at loose tolerances"
        and "Charge tolerance of the residual bench" give the runs.
-     - CPU time below; residual_walk in the pending list.
+     - CPU time below; residual_walk in the pending list, out of reach
+       after five attempts ("DC-walk residual bench failed in CI").
    * - T3
      - The residual bench had neither the fine multiplexer nor the buffer
        input, so IB carried about 0.33 pF instead of about 0.5 pF and the
@@ -358,7 +359,7 @@ slow_cold with 3.6 V). Process against passives, sf and fs stay in this
 recorded target.
 
 Design items closed after the review
------------------------------------
+------------------------------------
 
 Five items of the pending list were worked on 2026-12-25 and landed in
 commits 8525f5c and fbe9cb2. Each failure note gives the attempts, the
@@ -441,6 +442,11 @@ tt,slow_cold,fast_hot --samples 300 -j 5`.
 
 CPU time
 --------
+
+The CI run of commit 1880d9e on 2026-12-26, after the design items above,
+printed a wall time of 24 minutes and 162 core-minutes, with both
+configurations at SIGNOFF PASS. The table below is from the earlier run of
+commit e528a13 and was not taken again.
 
 The times below come from the CI run of commit e528a13 on 2026-12-25
 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), the first

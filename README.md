@@ -24,29 +24,29 @@ The analog core uses sg13_hv devices on VDD (2.7 to 3.6 V), and the control logi
 
 ## Results
 
-The figures below come from the CI run of commit e528a13 on 2026-12-25 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), which ran `signoff run` on both configurations and ended in SIGNOFF PASS for the whole circuit and for the drawn core, with the four planted faults caught. The interpolator, the replica and both mirrors are simulated as extracted from their layout (capacitance only) wherever a bench uses them, and every other block as its schematic with estimated wire loads. The Netlist column says which. Each row gives the worst value over its runs, with the range and the number of values beside it. The table is typed out by `scripts/results_table.py` from the run's `spec/values.csv`.
+The figures below come from the CI run of commit 1880d9e on 2026-12-26 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 24 minutes and 162 core-minutes), which ran `signoff run` on both configurations and ended in SIGNOFF PASS for the whole circuit and for the drawn core, with the four planted faults caught. The interpolator, the replica and both mirrors are simulated as extracted from their layout (capacitance only) wherever a bench uses them, and every other block as its schematic with estimated wire loads. The Netlist column says which. Each row gives the worst value over its runs, with the range and the number of values beside it. The table is typed out by `scripts/results_table.py` from the run's `spec/values.csv`, which keeps one copy of a value that a run prints twice. seed_boundary_dnl therefore counts 179 values, because fast_hot sample 13 printed −0.000259 LSB at both the bottom and the middle boundary, and model_seed_agreement counts 11, because tt sample 4 printed a gap of 0.0002 LSB twice.
 
-The residual rows and seed_boundary_dnl come from the residual bench, one mismatch seed a run: the whole circuit with the logic in Icarus, from a supply ramp through the complete calibration to the residual at coarse taps 0, 16 and 31, with the boundary steps formed from each seed's coarse taps and interpolator span. It powers up at reltol 1e-4 and trtol 1 and resumes at reltol 1e-3 and trtol 3 after 20 us, floors the charge tolerance at 1 pC outside power-up and the comparator decisions, and its clock is a sine, which the design review explains. The residual_stretch row is printed and gates nothing.
+The residual rows and seed_boundary_dnl come from the residual bench, one mismatch seed a run: the whole circuit with the logic in Icarus, from a supply ramp through the complete calibration to the residual at coarse taps 0, 16 and 31, each read 9.75 us after its select changes, with the boundary steps formed from each seed's coarse taps and interpolator span. It powers up at reltol 1e-4 and trtol 1 and resumes at reltol 1e-3 and trtol 3 after 20 us, floors the charge tolerance at 1 pC outside power-up and the comparator decisions, and its clock is a sine, which the design review explains. The residual_stretch row is printed and gates nothing.
 
 | Row | Worst | Range, count | Limit | Where the worst occurs | Netlist |
 |---|---|---|---|---|---|
-| function_typical | -0.0458 LSB | -0.0458 to 0.0162 LSB, 9 | ±1 LSB | tt | schematic with extracted core |
-| function | -0.0482 LSB | -0.0482 to 0.0209 LSB, 27 | ±1 LSB | fast_hot | schematic with extracted core |
-| residual | -6.177 nA | -6.177 to 4.611 nA, 180 | ±10 nA | slow_cold sample 15 | schematic with extracted core |
-| residual_stretch (stretch) | -6.177 nA | -6.177 to 4.611 nA, 180 | ±4 nA | slow_cold sample 15 | schematic with extracted core |
-| boundary_dnl_bottom | -0.0188 LSB | -0.0188 to -0.0052 LSB, 3 | ±0.5 LSB | fast_hot | schematic with extracted core |
-| boundary_dnl_middle | 0.026 LSB | 0.0251 to 0.026 LSB, 3 | ±0.5 LSB | fast_hot | schematic with extracted core |
-| boundary_dnl_top | 0.024 LSB | 0.0173 to 0.024 LSB, 3 | ±0.5 LSB | slow_cold | schematic with extracted core |
-| calibration | 77.7 cycles | 77.65 to 77.7 cycles, 3 | ≤ 100 cycles | tt | schematic with extracted core |
-| settling | 1.834 us | 1.247 to 1.834 us, 6 | ≤ 5 us | slow_cold | schematic with extracted core |
+| function_typical | -0.0459 LSB | -0.0459 to 0.0172 LSB, 9 | ±1 LSB | tt | schematic with extracted core |
+| function | -0.0487 LSB | -0.0487 to 0.0203 LSB, 27 | ±1 LSB | fast_hot | schematic with extracted core |
+| residual | -3.329 nA | -3.329 to 2.669 nA, 180 | ±10 nA | slow_cold sample 14 | schematic with extracted core |
+| residual_stretch (stretch) | -3.329 nA | -3.329 to 2.669 nA, 180 | ±4 nA | slow_cold sample 14 | schematic with extracted core |
+| boundary_dnl_bottom | -0.0171 LSB | -0.0171 to -0.0055 LSB, 3 | ±0.5 LSB | fast_hot | schematic with extracted core |
+| boundary_dnl_middle | 0.0278 LSB | 0.0251 to 0.0278 LSB, 3 | ±0.5 LSB | fast_hot | schematic with extracted core |
+| boundary_dnl_top | 0.0234 LSB | 0.0187 to 0.0234 LSB, 3 | ±0.5 LSB | slow_cold | schematic with extracted core |
+| calibration | 77.72 cycles | 77.68 to 77.72 cycles, 3 | ≤ 100 cycles | tt | schematic with extracted core |
+| settling | 1.83 us | 1.245 to 1.83 us, 6 | ≤ 5 us | slow_cold | schematic with extracted core |
 | buffer_phase_margin | 70.92 deg | 70.92 to 81.13 deg, 9 | ≥ 55 deg | fast_hot | schematic |
-| vi_phase_margin | 65.49 deg | 65.49 to 76.35 deg, 3 | ≥ 55 deg | fast_hot | schematic with extracted core |
-| rail_phase_margin | 79.61 deg | 79.61 to 89.24 deg, 9 | ≥ 55 deg | tt | schematic |
-| startup | 22.44 us | 15.65 to 22.44 us, 3 | ≤ 50 us | slow_cold | schematic with extracted core |
-| supply_current | 39.38 uA | 39.38 to 39.38 uA, 1 | ≤ 80 uA | tt | schematic with extracted core |
-| inl | 0.3008 LSB | -0.2276 to 0.3008 LSB, 90 | ±1 LSB | fast_hot sample 29 | model, parameters from the extracted core |
-| monotonic | 0.8748 LSB | 0.8748 to 0.9928 LSB, 90 | ≥ 0 LSB | fast_hot sample 18 | model, parameters from the extracted core |
-| inl_stretch (stretch) | 0.3008 LSB | -0.2276 to 0.3008 LSB, 90 | ±0.5 LSB | fast_hot sample 29 | model, parameters from the extracted core |
+| vi_phase_margin | 66.55 deg | 66.55 to 69.51 deg, 3 | ≥ 55 deg | fast_hot | schematic with extracted core |
+| rail_phase_margin | 79.66 deg | 79.66 to 89.3 deg, 9 | ≥ 55 deg | tt | schematic |
+| startup | 12.54 us | 8.458 to 12.54 us, 3 | ≤ 50 us | slow_cold | schematic with extracted core |
+| supply_current | 38.95 uA | 38.95 to 38.95 uA, 1 | ≤ 80 uA | tt | schematic with extracted core |
+| inl | 0.2709 LSB | -0.2457 to 0.2709 LSB, 90 | ±1 LSB | slow_cold sample 29 | model, parameters from the extracted core |
+| monotonic | 0.876 LSB | 0.876 to 0.9936 LSB, 90 | ≥ 0 LSB | slow_cold sample 9 | model, parameters from the extracted core |
+| inl_stretch (stretch) | 0.2709 LSB | -0.2457 to 0.2709 LSB, 90 | ±0.5 LSB | slow_cold sample 29 | model, parameters from the extracted core |
 | model_agreement | -0.00039 LSB | -0.00039 to -1e-05 LSB, 3 | ±0.2 LSB | tt | model against the extracted core |
 | logic_bench | 0  | 0 to 0 , 1 | ≤ 0  | tt | RTL in Icarus |
 | logic_checks | 2.837e+04  | 2.837e+04 to 2.837e+04 , 1 | ≥ 32  | tt | RTL in Icarus |
@@ -54,26 +54,26 @@ The residual rows and seed_boundary_dnl come from the residual bench, one mismat
 | flow_setup_slack | 499.6 ns | 499.6 to 499.9 ns, 2 | ≥ 0 ns | tt | routed logic |
 | flow_hold_slack | 0.1252 ns | 0.1252 to 0.3739 ns, 2 | ≥ 0 ns | tt | routed logic |
 | flow_violations | 0  | 0 to 0 , 1 | ≤ 0  | tt | routed logic |
-| gate_stress | 3.042 V | 2.167 to 3.042 V, 18 | ≤ 3.3 V | fast_hot | schematic with extracted core |
-| seed_boundary_dnl | 0.1274 LSB | -0.06243 to 0.1274 LSB, 180 | ±0.5 LSB | slow_cold sample 19 | schematic with extracted core |
-| late_reference_residual | -3.137 nA | -3.137 to 0.2583 nA, 3 | ±10 nA | tt reference_delay=40u | schematic with extracted core |
-| residual_hot_low_supply | -3.486 nA | -3.486 to 0.1933 nA, 3 | ±10 nA | fast_hot vdd=2.7 | schematic with extracted core |
-| residual_cold_high_supply | -2.72 nA | -2.72 to 1.918 nA, 3 | ±10 nA | slow_cold vdd=3.6 | schematic with extracted core |
-| vi_phase_margin_hot_low_supply | 65.51 deg | 65.51 to 65.51 deg, 1 | ≥ 55 deg | fast_hot vdd=2.7 | schematic with extracted core |
-| vi_phase_margin_cold_high_supply | 76.42 deg | 76.42 to 76.42 deg, 1 | ≥ 55 deg | slow_cold vdd=3.6 | schematic with extracted core |
+| gate_stress | 3.04 V | 2.147 to 3.04 V, 18 | ≤ 3.3 V | fast_hot | schematic with extracted core |
+| seed_boundary_dnl | 0.1194 LSB | -0.07719 to 0.1194 LSB, 179 | ±0.5 LSB | slow_cold sample 14 | schematic with extracted core |
+| late_reference_residual | -2.079 nA | -2.079 to -1.907 nA, 3 | ±10 nA | tt reference_delay=40u | schematic with extracted core |
+| residual_hot_low_supply | -2.441 nA | -2.441 to -1.762 nA, 3 | ±10 nA | fast_hot vdd=2.7 | schematic with extracted core |
+| residual_cold_high_supply | -1.871 nA | -1.871 to -1.801 nA, 3 | ±10 nA | slow_cold vdd=3.6 | schematic with extracted core |
+| vi_phase_margin_hot_low_supply | 66.6 deg | 66.6 to 66.6 deg, 1 | ≥ 55 deg | fast_hot vdd=2.7 | schematic with extracted core |
+| vi_phase_margin_cold_high_supply | 69.49 deg | 69.49 to 69.49 deg, 1 | ≥ 55 deg | slow_cold vdd=3.6 | schematic with extracted core |
 | buffer_phase_margin_hot_low_supply | 70.39 deg | 70.39 to 76.74 deg, 3 | ≥ 55 deg | fast_hot vdd=2.7 | schematic |
 | buffer_phase_margin_cold_high_supply | 75.29 deg | 75.29 to 81.48 deg, 3 | ≥ 55 deg | slow_cold vdd=3.6 | schematic |
-| startup_hot_low_supply | 16.13 us | 16.13 to 16.13 us, 1 | ≤ 50 us | fast_hot vdd=2.7 | schematic with extracted core |
-| startup_cold_high_supply | 21.11 us | 21.11 to 21.11 us, 1 | ≤ 50 us | slow_cold vdd=3.6 | schematic with extracted core |
+| startup_hot_low_supply | 10.3 us | 10.3 to 10.3 us, 1 | ≤ 50 us | fast_hot vdd=2.7 | schematic with extracted core |
+| startup_cold_high_supply | 11.98 us | 11.98 to 11.98 us, 1 | ≤ 50 us | slow_cold vdd=3.6 | schematic with extracted core |
 | flow_reset | 0  | 0 to 0 , 1 | ≤ 0  | tt | routed netlist with the kit cell models in Icarus |
-| model_seed_agreement | -0.00038 LSB | -0.00038 to 0.00024 LSB, 12 | ±0.03 LSB | tt sample 1 | model against the extracted core |
-| model_boundary_dnl | -0.00379 LSB | -0.00379 to 0.00305 LSB, 3 | ±0.5 LSB | tt | model, parameters from the extracted core |
+| model_seed_agreement | -0.00039 LSB | -0.00039 to 0.0002 LSB, 11 | ±0.03 LSB | tt sample 3 | model against the extracted core |
+| model_boundary_dnl | -0.00352 LSB | -0.00352 to 0.00332 LSB, 3 | ±0.5 LSB | tt | model, parameters from the extracted core |
 
 The drawn core's configuration, in the same CI run, gave SIGNOFF PASS, with zero DRC errors and an LVS match for all four cells, the planted layout fault caught by lvs, and:
 
 | Row | Worst | Range, count | Limit | Where the worst occurs | Netlist |
 |---|---|---|---|---|---|
-| core_boundary_dnl | -0.006081 LSB | -0.006081 to 0.0002097 LSB, 9 | ±0.5 LSB | fast_hot | extracted |
+| core_boundary_dnl | -0.00444 LSB | -0.00444 to -5.722e-05 LSB, 9 | ±0.5 LSB | fast_hot | extracted |
 
 
 At tt the extracted core's boundary DNL equals the schematic's DC figure within 0.000002 LSB, as it must with capacitance-only extraction at nominal (`signoff sim signoff/tintap_core.toml core --corner tt` with and without `--schematic`).
@@ -82,11 +82,11 @@ Supply and temperature crossings are the rows named hot_low_supply and cold_high
 
 ![INL and DNL of the model over all codes](doc/linearity.png)
 
-The plot shows the model's end-point INL and DNL over all 1024 codes for the 30 mismatch seeds at tt of the same CI run (`make linearity MODEL_RUN=<that run's spec/model_inl>`). The worst INL at tt is +0.30 LSB and the smallest step 0.88 LSB.
+The plot shows the model's end-point INL and DNL over all 1024 codes for the 30 mismatch seeds at tt of the same CI run (`make linearity MODEL_RUN=<that run's spec/model_inl>`). The worst INL at tt is +0.27 LSB and the smallest step 0.88 LSB.
 
 ![Transfer curve at sampled codes](doc/transfer.png)
 
-The plot shows VOUT and its end-point error at the sampled codes, from the dac bench at tt in the CI run of commit d0c9a02, with the extracted core.
+The plot shows VOUT and its end-point error at the sampled codes, from the dac bench at tt in the CI run of commit 1880d9e, with the extracted core.
 
 ## Model
 

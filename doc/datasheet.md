@@ -48,11 +48,11 @@ A full-scale step settles to within 0.5 LSB in at most 1.83 us over the three co
 
 ![Full-scale steps at tt](full_scale_step.png)
 
-The plot shows the rising and the falling full-scale step into 10 pF and 100 kohm, from the dac bench at tt with the deck of commit 0f10f2c on 2026-12-25 (`signoff sim signoff/tintap.toml dac --corner tt --out build/dac_trace`), whole circuit as schematic with the extracted core. `scripts/plot_step.py build/dac_trace/spec/dac/tt doc/full_scale_step.png` draws it from that run's `dac.txt`, and its settling times (1.76 us rising, 1.38 us falling) equal the tt values of the CI run below.
+The plot shows the rising and the falling full-scale step into 10 pF and 100 kohm, from the dac bench at tt in the CI run of commit 1880d9e, whole circuit as schematic with the extracted core. `scripts/plot_step.py RUN/spec/dac/tt doc/full_scale_step.png` draws it from that run's `dac.txt`, and its settling times (1.80 us rising, 1.45 us falling) are the tt values of the table below.
 
 ## Start-up and calibration
 
-Release RESET_N at least 50 us after VDD, VDD_LOGIC, VREFP, VREFN and IBIAS are all within range. The bias, the switch rail and the V-to-I converter need up to 22.4 us after the end of a 10 us VDD ramp (startup row below), and the calibration is only as good as the interpolator current it trims.
+Release RESET_N at least 50 us after VDD, VDD_LOGIC, VREFP, VREFN and IBIAS are all within range. The bias, the switch rail and the V-to-I converter need up to 12.5 us after the end of a 10 us VDD ramp (startup row below), and the calibration is only as good as the interpolator current it trims.
 
 RESET_N low sets the trim code to 16, closes the run switch, selects coarse tap 16 and interpolator tap 0, and holds CAL_DONE low. The assertion is asynchronous. The release passes through a two-stage synchroniser, after which the sequencer waits 14 cycles with the comparator biased and then runs five successive-approximation steps of 12 cycles each, from trim bit 4 down to bit 0.
 
@@ -78,7 +78,7 @@ CAL_DONE rises on the 76th rising CLK edge after the RESET_N release, that is 75
 
 ![Calibration at tt](calibration.png)
 
-The plot shows the trim code from the five trim bit voltages, the comparator output, the latch and run switch phases, and the sense voltage IB − CT against clock cycles from the RESET_N release. At tt the search goes 16, 24, 20, 18, 17 and ends at 16, and CAL_DONE rises 76.0 cycles after the release. It comes from `calibration.txt` and `dac.txt` of the same dac run at tt (commit 0f10f2c, `build/dac_trace`), whole circuit as schematic with the extracted core, drawn by `scripts/plot_calibration.py build/dac_trace/spec/dac/tt doc/calibration.png`. The sense voltage axis is scaled to the sense phases, so the kicks of the switches are clipped.
+The plot shows the trim code from the five trim bit voltages, the comparator output, the latch and run switch phases, and the sense voltage IB − CT against clock cycles from the RESET_N release. At tt the search goes 16, 24, 20, 18, 17 and ends at 16, and CAL_DONE rises 76.0 cycles after the release. It comes from `calibration.txt` and `dac.txt` of the same dac run at tt (CI run of commit 1880d9e), whole circuit as schematic with the extracted core, drawn by `scripts/plot_calibration.py RUN/spec/dac/tt doc/calibration.png`. The sense voltage axis is scaled to the sense phases, so the kicks of the switches are clipped.
 
 ## Electrical characteristics
 
@@ -90,37 +90,37 @@ The corners are those of the specification.
 | slow_cold | ss | 2.7 V | −40 C | wcs | 1.08 V |
 | fast_hot | ff | 3.6 V | 85 C | bcs | 1.32 V |
 
-The figures come from the CI run of commit e528a13 on 2026-12-25 (`bash .ci/run` on a clean clone, `signoff run` on both configurations, SIGNOFF PASS on both). Each cell gives the worst value at that corner over its runs, with the number of values where there is more than one. Residual (at coarse taps 0, 16 and 31) and seed_boundary_dnl (at the three coarse boundaries) are over 20 mismatch seeds at each corner, inl and monotonic over 30 seeds of the model, model_seed_agreement over four seeds at tt, and the other rows are nominal. The Netlist column says what was simulated. "Schematic with extracted core" means that the interpolator, the replica and both mirrors are extracted from their layout (capacitance only) and every other block is its schematic with estimated wire loads; the model rows take every parameter from such a core deck at the same corner and seed. The tables are typed out by `scripts/datasheet_table.py` from the run's `spec/values.csv` (`--run "CI e528a13" --drawn dac,residual,vi_loop,startup,stress`), with the Netlist column of the model, logic and flow rows written in by hand, since signoff records command benches as configured.
+The figures come from the CI run of commit 1880d9e on 2026-12-26 (`bash .ci/run` on a clean clone, `signoff run` on both configurations, SIGNOFF PASS on both). Each cell gives the worst value at that corner over its runs, with the number of values where there is more than one. Residual (at coarse taps 0, 16 and 31) and seed_boundary_dnl (at the three coarse boundaries) are over 20 mismatch seeds at each corner, inl and monotonic over 30 seeds of the model, model_seed_agreement over four seeds at tt (11 distinct values, since tt sample 4 printed a gap of 0.0002 LSB twice; seed_boundary_dnl has 59 at fast_hot for the same reason), and the other rows are nominal. The Netlist column says what was simulated. "Schematic with extracted core" means that the interpolator, the replica and both mirrors are extracted from their layout (capacitance only) and every other block is its schematic with estimated wire loads; the model rows take every parameter from such a core deck at the same corner and seed. The tables are typed out by `scripts/datasheet_table.py` from the run's `spec/values.csv` (`--run "CI 1880d9e" --drawn dac,residual,vi_loop,startup,stress`), with the Netlist column of the model, logic and flow rows written in by hand, since signoff records command benches as configured.
 
 | Row | tt | slow_cold | fast_hot | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|
-| function_typical | -0.0458 LSB, 9 values | – | – | ±1 LSB | schematic with extracted core | CI e528a13 |
-| function | -0.0458 LSB, 9 values | -0.0474 LSB, 9 values | -0.0482 LSB, 9 values | ±1 LSB | schematic with extracted core | CI e528a13 |
-| residual | -4.758 nA, 60 values | -6.177 nA, 60 values | -3.777 nA, 60 values | ±10 nA | schematic with extracted core | CI e528a13 |
-| boundary_dnl_bottom | -0.0071 LSB | -0.0052 LSB | -0.0188 LSB | ±0.5 LSB | schematic with extracted core | CI e528a13 |
-| boundary_dnl_middle | 0.0251 LSB | 0.0255 LSB | 0.026 LSB | ±0.5 LSB | schematic with extracted core | CI e528a13 |
-| boundary_dnl_top | 0.0228 LSB | 0.024 LSB | 0.0173 LSB | ±0.5 LSB | schematic with extracted core | CI e528a13 |
-| calibration | 77.7 cycles | 77.65 cycles | 77.7 cycles | ≤ 100 cycles | schematic with extracted core | CI e528a13 |
-| settling | 1.761 us, 2 values | 1.834 us, 2 values | 1.724 us, 2 values | ≤ 5 us | schematic with extracted core | CI e528a13 |
-| buffer_phase_margin | 73.09 deg, 3 values | 74.44 deg, 3 values | 70.92 deg, 3 values | ≥ 55 deg | schematic | CI e528a13 |
-| vi_phase_margin | 71.23 deg | 76.35 deg | 65.49 deg | ≥ 55 deg | schematic with extracted core | CI e528a13 |
-| rail_phase_margin | 79.61 deg, 3 values | 79.94 deg, 3 values | 80.48 deg, 3 values | ≥ 55 deg | schematic | CI e528a13 |
-| startup | 18.06 us | 22.44 us | 15.65 us | ≤ 50 us | schematic with extracted core | CI e528a13 |
-| supply_current | 39.38 uA | – | – | ≤ 80 uA | schematic with extracted core | CI e528a13 |
-| inl | 0.2997 LSB, 30 values | 0.2977 LSB, 30 values | 0.3008 LSB, 30 values | ±1 LSB | model, parameters from the extracted core | CI e528a13 |
-| monotonic | 0.8778 LSB, 30 values | 0.8775 LSB, 30 values | 0.8748 LSB, 30 values | ≥ 0 LSB | model, parameters from the extracted core | CI e528a13 |
-| model_agreement | -0.00039 LSB, 3 values | – | – | ±0.2 LSB | model against the extracted core | CI e528a13 |
-| logic_bench | 0  | – | – | ≤ 0 | RTL in Icarus | CI e528a13 |
-| logic_checks | 28374 | – | – | ≥ 32 | RTL in Icarus | CI e528a13 |
-| logic_reset | 0  | – | – | ≤ 0 | RTL in Icarus | CI e528a13 |
-| flow_setup_slack | 499.6 ns, 2 values | – | – | ≥ 0 ns | routed logic | CI e528a13 |
-| flow_hold_slack | 0.1252 ns, 2 values | – | – | ≥ 0 ns | routed logic | CI e528a13 |
-| flow_violations | 0  | – | – | ≤ 0 | routed logic | CI e528a13 |
-| gate_stress | 3.028 V, 6 values | 2.995 V, 6 values | 3.042 V, 6 values | ≤ 3.3 V | schematic with extracted core | CI e528a13 |
-| seed_boundary_dnl | 0.1265 LSB, 60 values | 0.1274 LSB, 60 values | 0.1223 LSB, 60 values | ±0.5 LSB | schematic with extracted core | CI e528a13 |
-| flow_reset | 0  | – | – | ≤ 0 | routed netlist with the kit cell models in Icarus | CI e528a13 |
-| model_seed_agreement | -0.00038 LSB, 12 values | – | – | ±0.03 LSB | model against the extracted core | CI e528a13 |
-| model_boundary_dnl | -0.00379 LSB, 3 values | – | – | ±0.5 LSB | model, parameters from the extracted core | CI e528a13 |
+| function_typical | -0.0459 LSB, 9 values | – | – | ±1 LSB | schematic with extracted core | CI 1880d9e |
+| function | -0.0459 LSB, 9 values | -0.0458 LSB, 9 values | -0.0487 LSB, 9 values | ±1 LSB | schematic with extracted core | CI 1880d9e |
+| residual | -2.969 nA, 60 values | -3.329 nA, 60 values | -2.489 nA, 60 values | ±10 nA | schematic with extracted core | CI 1880d9e |
+| boundary_dnl_bottom | -0.0068 LSB | -0.0055 LSB | -0.0171 LSB | ±0.5 LSB | schematic with extracted core | CI 1880d9e |
+| boundary_dnl_middle | 0.0254 LSB | 0.0251 LSB | 0.0278 LSB | ±0.5 LSB | schematic with extracted core | CI 1880d9e |
+| boundary_dnl_top | 0.0232 LSB | 0.0234 LSB | 0.0187 LSB | ±0.5 LSB | schematic with extracted core | CI 1880d9e |
+| calibration | 77.72 cycles | 77.68 cycles | 77.71 cycles | ≤ 100 cycles | schematic with extracted core | CI 1880d9e |
+| settling | 1.803 us, 2 values | 1.83 us, 2 values | 1.703 us, 2 values | ≤ 5 us | schematic with extracted core | CI 1880d9e |
+| buffer_phase_margin | 73.09 deg, 3 values | 74.44 deg, 3 values | 70.92 deg, 3 values | ≥ 55 deg | schematic | CI 1880d9e |
+| vi_phase_margin | 68.22 deg | 69.51 deg | 66.55 deg | ≥ 55 deg | schematic with extracted core | CI 1880d9e |
+| rail_phase_margin | 79.66 deg, 3 values | 80 deg, 3 values | 80.54 deg, 3 values | ≥ 55 deg | schematic | CI 1880d9e |
+| startup | 10.9 us | 12.54 us | 8.458 us | ≤ 50 us | schematic with extracted core | CI 1880d9e |
+| supply_current | 38.95 uA | – | – | ≤ 80 uA | schematic with extracted core | CI 1880d9e |
+| inl | 0.2662 LSB, 30 values | 0.2709 LSB, 30 values | 0.2625 LSB, 30 values | ±1 LSB | model, parameters from the extracted core | CI 1880d9e |
+| monotonic | 0.8764 LSB, 30 values | 0.876 LSB, 30 values | 0.8761 LSB, 30 values | ≥ 0 LSB | model, parameters from the extracted core | CI 1880d9e |
+| model_agreement | -0.00039 LSB, 3 values | – | – | ±0.2 LSB | model against the extracted core | CI 1880d9e |
+| logic_bench | 0  | – | – | ≤ 0 | RTL in Icarus | CI 1880d9e |
+| logic_checks | 2.837e+04  | – | – | ≥ 32 | RTL in Icarus | CI 1880d9e |
+| logic_reset | 0  | – | – | ≤ 0 | RTL in Icarus | CI 1880d9e |
+| flow_setup_slack | 499.6 ns, 2 values | – | – | ≥ 0 ns | routed logic | CI 1880d9e |
+| flow_hold_slack | 0.1252 ns, 2 values | – | – | ≥ 0 ns | routed logic | CI 1880d9e |
+| flow_violations | 0  | – | – | ≤ 0 | routed logic | CI 1880d9e |
+| gate_stress | 3.026 V, 6 values | 2.993 V, 6 values | 3.04 V, 6 values | ≤ 3.3 V | schematic with extracted core | CI 1880d9e |
+| seed_boundary_dnl | 0.1192 LSB, 60 values | 0.1194 LSB, 60 values | 0.1155 LSB, 59 values | ±0.5 LSB | schematic with extracted core | CI 1880d9e |
+| flow_reset | 0  | – | – | ≤ 0 | routed netlist with the kit cell models in Icarus | CI 1880d9e |
+| model_seed_agreement | -0.00039 LSB, 11 values | – | – | ±0.03 LSB | model against the extracted core | CI 1880d9e |
+| model_boundary_dnl | -0.00352 LSB, 3 values | – | – | ±0.5 LSB | model, parameters from the extracted core | CI 1880d9e |
 
 DNL over all codes (model, 30 resistor-mismatch seeds at each corner, no limit of its own), from the model_inl runs of the same CI run: −0.122 to +0.126 LSB at tt, −0.122 to +0.126 LSB at slow_cold and −0.125 to +0.124 LSB at fast_hot.
 
@@ -128,27 +128,27 @@ The rows of the same run that hold at one corner with a condition of their own a
 
 | Row | Condition | tt | slow_cold | fast_hot | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| late_reference_residual | reference_delay = 40u | -3.137 nA, 3 values | – | – | ±10 nA | schematic with extracted core | CI e528a13 |
-| residual_hot_low_supply | vdd = 2.7 | – | – | -3.486 nA, 3 values | ±10 nA | schematic with extracted core | CI e528a13 |
-| residual_cold_high_supply | vdd = 3.6 | – | -2.72 nA, 3 values | – | ±10 nA | schematic with extracted core | CI e528a13 |
-| vi_phase_margin_hot_low_supply | vdd = 2.7 | – | – | 65.51 deg | ≥ 55 deg | schematic with extracted core | CI e528a13 |
-| vi_phase_margin_cold_high_supply | vdd = 3.6 | – | 76.42 deg | – | ≥ 55 deg | schematic with extracted core | CI e528a13 |
-| buffer_phase_margin_hot_low_supply | vdd = 2.7 | – | – | 70.39 deg, 3 values | ≥ 55 deg | schematic | CI e528a13 |
-| buffer_phase_margin_cold_high_supply | vdd = 3.6 | – | 75.29 deg, 3 values | – | ≥ 55 deg | schematic | CI e528a13 |
-| startup_hot_low_supply | vdd = 2.7 | – | – | 16.13 us | ≤ 50 us | schematic with extracted core | CI e528a13 |
-| startup_cold_high_supply | vdd = 3.6 | – | 21.11 us | – | ≤ 50 us | schematic with extracted core | CI e528a13 |
+| late_reference_residual | reference_delay = 40u | -2.079 nA, 3 values | – | – | ±10 nA | schematic with extracted core | CI 1880d9e |
+| residual_hot_low_supply | vdd = 2.7 | – | – | -2.441 nA, 3 values | ±10 nA | schematic with extracted core | CI 1880d9e |
+| residual_cold_high_supply | vdd = 3.6 | – | -1.871 nA, 3 values | – | ±10 nA | schematic with extracted core | CI 1880d9e |
+| vi_phase_margin_hot_low_supply | vdd = 2.7 | – | – | 66.6 deg | ≥ 55 deg | schematic with extracted core | CI 1880d9e |
+| vi_phase_margin_cold_high_supply | vdd = 3.6 | – | 69.49 deg | – | ≥ 55 deg | schematic with extracted core | CI 1880d9e |
+| buffer_phase_margin_hot_low_supply | vdd = 2.7 | – | – | 70.39 deg, 3 values | ≥ 55 deg | schematic | CI 1880d9e |
+| buffer_phase_margin_cold_high_supply | vdd = 3.6 | – | 75.29 deg, 3 values | – | ≥ 55 deg | schematic | CI 1880d9e |
+| startup_hot_low_supply | vdd = 2.7 | – | – | 10.3 us | ≤ 50 us | schematic with extracted core | CI 1880d9e |
+| startup_cold_high_supply | vdd = 3.6 | – | 11.98 us | – | ≤ 50 us | schematic with extracted core | CI 1880d9e |
 
 The drawn core's own configuration, in the same CI run, simulates the extracted core with the coarse string after a DC trim search.
 
 | Row | tt | slow_cold | fast_hot | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|
-| core_boundary_dnl | -0.003937 LSB, 3 values | -0.003218 LSB, 3 values | -0.006081 LSB, 3 values | ±0.5 LSB | extracted | CI e528a13 |
+| core_boundary_dnl | -0.003665 LSB, 3 values | -0.003486 LSB, 3 values | -0.00444 LSB, 3 values | ±0.5 LSB | extracted | CI 1880d9e |
 
 The residual_stretch row (±4 nA) is left out of the tables because it holds the same values as residual. It is missed at tt (−4.76 nA) and at slow_cold (−6.18 nA) and met at fast_hot, and as a stretch row it gates nothing. The supply current is the VDD current at mid-scale with the load and excludes the reference pins. The coarse string draws about 15.6 uA from VREFP into VREFN (1 V across 64 kohm, calculated, not simulated), and the replica sinks the 0.5 uA interpolator current into VREFN.
 
 ![INL and DNL over all codes](linearity.png)
 
-INL and DNL over all codes, model with the 30 resistor-mismatch seeds at tt of the CI run of commit e528a13: the worst INL is +0.30 LSB and the smallest step 0.88 LSB. `make linearity MODEL_RUN=<that run's spec/model_inl>` gathers the seeds' sweeps with `scripts/gather_sweeps.py`, and `scripts/plot_linearity.py SWEEP.csv doc/linearity.png --title "..."` draws the plot from a CSV with a column of codes 0 to 1023 and one column of output voltage per seed, and prints the worst INL, the worst DNL and the smallest step of each seed.
+INL and DNL over all codes, model with the 30 resistor-mismatch seeds at tt of the CI run of commit 1880d9e: the worst INL is +0.27 LSB and the smallest step 0.88 LSB. `make linearity MODEL_RUN=<that run's spec/model_inl>` gathers the seeds' sweeps with `scripts/gather_sweeps.py`, and `scripts/plot_linearity.py SWEEP.csv doc/linearity.png --title "..."` draws the plot from a CSV with a column of codes 0 to 1023 and one column of output voltage per seed, and prints the worst INL, the worst DNL and the smallest step of each seed.
 
 ## Output noise
 
@@ -204,10 +204,10 @@ The picture is made by `make picture`, and one drawn from the GDS above is ident
 
 | Figure | Run | Netlist | Script |
 |---|---|---|---|
-| Electrical characteristics | CI run of commit e528a13, 2026-12-25 | schematic, schematic with extracted core, or extracted, by row | `scripts/datasheet_table.py` |
-| Full-scale step plot | dac bench at tt, deck of commit 0f10f2c, 2026-12-25, `build/dac_trace` | schematic with extracted core | `scripts/plot_step.py` |
+| Electrical characteristics | CI run of commit 1880d9e, 2026-12-26 | schematic, schematic with extracted core, or extracted, by row | `scripts/datasheet_table.py` |
+| Full-scale step plot | dac bench at tt in the CI run of commit 1880d9e, 2026-12-26 | schematic with extracted core | `scripts/plot_step.py` |
 | Calibration plot | the same dac run | schematic with extracted core | `scripts/plot_calibration.py` |
-| INL and DNL plot | model_inl at tt in the CI run of commit e528a13, 2026-12-25 | model, parameters from the extracted core | `scripts/gather_sweeps.py`, `scripts/plot_linearity.py` |
+| INL and DNL plot | model_inl at tt in the CI run of commit 1880d9e, 2026-12-26 | model, parameters from the extracted core | `scripts/gather_sweeps.py`, `scripts/plot_linearity.py` |
 | Output noise | noise bench at tt, 2026-12-25, `build/noise` | schematic | `benches/noise.sp` |
 | Area of the drawn core | `make layout`, 2026-12-25 | GDS | `scripts/area_estimate.py` |
 | Area of the other blocks | estimate from the schematics | schematic | `scripts/area_estimate.py` |

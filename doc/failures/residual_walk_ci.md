@@ -16,6 +16,6 @@ Each attempt ran the walk or a copy of its DC part (`build/exp/walkdc`, the deck
 | 4 | abstol 1e-16 for the DC point only, 1e-13 for the transients (walk, tt, 2 seeds) | Sample 2 passed: trim code 16, and −0.64, −0.98 and −3.08 nA at taps 0, 16 and 31, in 163 s. Sample 1's transient started in the second state again (X 389 mV below VREFP), as it did in CI, and the check stopped it. |
 | 5 | Attempt 4, each later tap held 11 us, on the circuit with the comparator's auto-zeroed gain stage, the V-to-I start-up clamp and the sink's dump follower (walk, tt, slow_cold and fast_hot, 20 seeds each, commit 8525f5c, whose vi_amp still drew 3.75 uA) | 53 of 60 runs read −3.4 to 3.3 nA at trim codes 15 and 16, and no transient started away from X. Seven did not. tt samples 5 and 6 took a DC point near 283 nA with X at VREFP. Sample 6 found code 15 (0.5 nA) through the transient fallback, while sample 5 disagreed with its plan on every trial and stopped at code 17 (−14 nA). fast_hot sample 2 took a DC point of 20.2 nA, inside the check, and ended at code 19 (−12.0 to −12.8 nA). tt samples 12 and 14 ended at code 17 (−6.4 to −7.1 nA), tt sample 13 read 59.6 nA at tap 16, and fast_hot sample 3 ended at code 14 (2.6 to 7.8 nA). A run took 239 s on average and up to 778 s, with 5 at once. |
 
-The deck keeps attempt 5. Its DC point cannot be trusted on the extracted core even at abstol 1e-16, and a walk that starts each transient from such a point decides some trials on an unsettled circuit. The full transient bench of the same circuit, which powers up from zero and runs the logic, reads −2.6 to 1.0 nA at trim codes 15 and 16 over the same 20 seeds at tt, in about 96 s a seed. The walk therefore stays out of CI, and the pending list keeps it as out of reach. It would need its own power-up before the walk, which is the full bench again.
+The deck keeps attempt 5. Its DC point cannot be trusted on the extracted core even at abstol 1e-16, and a walk that starts each transient from such a point decides some trials on an unsettled circuit. The full transient bench, which powers up from zero and runs the logic, read −3.0 to 1.3 nA at trim codes 15 and 16 over 20 seeds at tt in the CI run of commit 1880d9e, in 108 s a run on average over its 63 runs. The walk therefore stays out of CI, and the pending list keeps it as out of reach. It would need its own power-up before the walk, which is the full bench again.
 
 After attempt 4, a wrong DC point either failed the X check or sent every trial to a transient decision, and a transient that started away from the working point stopped the run with its X error. The "second state" that attempts 3 and 4 met was the unsettled end of ngspice's transient operating point (see "V-to-I loop caught in an unsettled operating point"), which the start-up clamp of vi_amp removed before attempt 5.
