@@ -188,7 +188,8 @@ echo "sense_tau_us = $&tau"
 alter @vstep_run[pwl] = [ 0 $&high 1 $&high ]
 
 * Loosen abstol for the transients
-* At 1e-16 their own operating points fell into the second state of vi_amp.
+* At 1e-16 their own operating points failed and kept the unsettled end of
+* ngspice's transient operating point, with X far below VREFP.
 option abstol=1e-13
 
 * Walk the SAR as the logic does, keeping a bit while the sink is below the source
