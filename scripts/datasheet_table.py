@@ -81,14 +81,13 @@ def tables(specs, grouped, run, drawn_benches):
     conditioned = ["| Row | Condition | tt | slow_cold | fast_hot | Limit | Netlist | Run |",
                    "|---|---|---|---|---|---|---|---|"]
     for name, spec in specs.items():
-        if spec.get("stretch"):
-            continue
         records = grouped.get(name, [])
+        label = f"{name} (stretch)" if spec.get("stretch") else name
         if "at" in spec:
             condition = ", ".join(f"{key} = {value}" for key, value in spec["at"].items())
-            conditioned.append(line(name, spec, records, run, drawn_benches, condition))
+            conditioned.append(line(label, spec, records, run, drawn_benches, condition))
         else:
-            plain.append(line(name, spec, records, run, drawn_benches))
+            plain.append(line(label, spec, records, run, drawn_benches))
     lines = plain
     if len(conditioned) > 2:
         lines += [""] + conditioned

@@ -75,7 +75,12 @@ def test_missing_row_is_to_be_filled(tmp_path):
     assert result.returncode == 0
     assert line_of(result, "gain").count("to be filled") == 5
     assert "| gain_low_supply | vdd = 2.7 |" in result.stdout
-    assert "offset_stretch" not in result.stdout
+
+# List a stretch row with its own limit, marked as such
+def test_stretch_row_is_marked(tmp_path):
+    result = run(tmp_path, ["offset,tt,0.5,mV,schematic", "offset_stretch,tt,-1.5,mV,schematic"])
+    line = line_of(result, "offset_stretch (stretch)")
+    assert "| -1.5 mV |" in line and "±1 mV" in line
 
 
 def test_corner_only_at_its_column(tmp_path):

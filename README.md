@@ -100,7 +100,7 @@ The command benches model_inl and model_match (`scripts/model_bench.py`) take ev
 
 ## Layout
 
-The interpolator, the replica, the source mirror and the trimmed sink are drawn by one Magic script, `layout/core.tcl`, from the kit's device generators. Both resistor arrays use one rppd unit of 2 × 14.84 um in one orientation, in rows with a dummy unit at each end and a dummy row above and below, and every dummy sits on VSS. The interpolator's single active row continues the replica's grid directly above it, so a gradient across the core moves both alike. P0, P1 and P2 are four unit fingers each in two interdigitated rows with their source resistors interleaved beneath them, and the N0 diode, the N1 sink and the trim legs share one 11 × 11 array of 8/32 um units in which every group is point-symmetric about the centre unit. The matching is shown by this drawing and by LVS, and not by the core_boundary_dnl row, which at nominal equals the schematic's DC figure.
+The interpolator, the replica, the source mirror and the trimmed sink are drawn by one Magic script, `layout/core.tcl`, from the kit's device generators. Both resistor arrays use one rppd unit of 2 × 14.84 um in one orientation, in rows with a dummy unit at each end and a dummy row above and below, and every dummy sits on VSS. The interpolator and the replica are two separate cells on the same grid and pitch. Only the picture cell places the interpolator on top of the replica, and there its single active row sits about 300 um (18.5 row pitches) above the centroid of the replica's 32 active rows. A vertical gradient across the two arrays is therefore not cancelled. It becomes span error, which reaches the boundary DNL at 31 times its size. Moving the interpolator's units to the replica's centroid comes with the next drawing work. P0, P1 and P2 are four unit fingers each in two interdigitated rows with their source resistors interleaved beneath them, and the N0 diode, the N1 sink and the trim legs share one 11 × 11 array of 8/32 um units in which every group is point-symmetric about the centre unit. The matching is shown by this drawing and by LVS, and not by the core_boundary_dnl row, which at nominal equals the schematic's DC figure.
 
 ![Drawn core: replica with the interpolator on top, pmirror, nmirror](doc/core_layout.png)
 

@@ -144,7 +144,7 @@ The drawn core's own configuration, in the same CI run, simulates the extracted 
 |---|---|---|---|---|---|---|
 | core_boundary_dnl | -0.003665 LSB, 3 values | -0.003486 LSB, 3 values | -0.00444 LSB, 3 values | ±0.5 LSB | extracted | CI 1880d9e |
 
-The residual_stretch row (±4 nA) is left out of the tables because it holds the same values as residual. It is missed at tt (−4.76 nA) and at slow_cold (−6.18 nA) and met at fast_hot, and as a stretch row it gates nothing. The supply current is the VDD current at mid-scale with the load and excludes the reference pins. The coarse string draws about 15.6 uA from VREFP into VREFN (1 V across 64 kohm, calculated, not simulated), and the replica sinks the 0.5 uA interpolator current into VREFN.
+The stretch rows are listed with their own limits, and they gate nothing. The supply current is the VDD current at mid-scale with the load and excludes the reference pins. The coarse string draws about 15.6 uA from VREFP into VREFN (1 V across 64 kohm, calculated, not simulated), and the replica sinks the 0.5 uA interpolator current into VREFN.
 
 ![INL and DNL over all codes](linearity.png)
 
@@ -154,7 +154,7 @@ INL and DNL over all codes, model with the 30 resistor-mismatch seeds at tt of t
 
 The output noise below is an estimate. ngspice has no periodic noise analysis, and its devices are silent in transient, so the noise of a clocked circuit can only be estimated from `.noise` at a static operating point. In normal mode with a constant code nothing in the analog path switches, so the static estimate covers the device noise that you see at VOUT. It leaves out the noise of your reference sources (they are noiseless apart from their 100 ohm), supply noise, and clock feedthrough from the logic.
 
-The deck `benches/noise.sp` holds the core in normal mode after calibration (trim code 16 with the centring leg on, which is what calibration finds at tt, run switch closed) at coarse tap 16, and drives 10 pF in parallel with 100 kohm through the fine tap switch and the buffer. The level shifters and the unbiased comparator are static in normal mode, so the deck replaces them by their output levels through 1 kohm. Every operating point is checked to have X within 5 mV of VREFP, since the V-to-I loop has a second DC solution. The deck also checks that a 2 kohm rppd unit gives 4kTR in `.noise`, and it gave 1.000 of the expected density. KLU breaks `.noise`, so the deck uses the default solver.
+The deck `benches/noise.sp` holds the core in normal mode after calibration (trim code 16 with the centring leg on, which is what calibration finds at tt, run switch closed) at coarse tap 16, and drives 10 pF in parallel with 100 kohm through the fine tap switch and the buffer. The level shifters and the unbiased comparator are static in normal mode, so the deck replaces them by their output levels through 1 kohm. Every operating point is checked to have X within 5 mV of VREFP, because a solver that stops short of the working point leaves X hundreds of millivolts below VREFP (failure note "V-to-I loop caught in an unsettled operating point"). The deck also checks that a 2 kohm rppd unit gives 4kTR in `.noise`, and it gave 1.000 of the expected density. KLU breaks `.noise`, so the deck uses the default solver.
 
 | Figure | Code 512 | Code 528 |
 |---|---|---|
