@@ -11,6 +11,7 @@ module reset_test;
     logic        reset_n;
     logic [9:0]  code;
     logic        comparator_out;
+    logic        idle;
     wire  [31:0] coarse_select;
     wire  [31:0] fine_select;
     wire  [4:0]  trim;
@@ -28,7 +29,7 @@ module reset_test;
 
     tintap_ctrl dut (
         .clk(clk), .reset_n(reset_n), .code(code), .comparator_out(comparator_out),
-        .coarse_select(coarse_select), .fine_select(fine_select), .trim(trim),
+        .idle(idle), .coarse_select(coarse_select), .fine_select(fine_select), .trim(trim),
         .centre(centre), .run(run), .bias_enable(bias_enable), .auto_zero(auto_zero),
         .latch(latch), .cal_done(cal_done)
     );
@@ -49,9 +50,11 @@ module reset_test;
     task automatic random_cycle;
         code = $random(seed);
         comparator_out = $random(seed);
+        idle = $random(seed);
         #(Period / 2) clk = 1'b1;
         code = $random(seed);
         comparator_out = $random(seed);
+        idle = $random(seed);
         #(Period / 2) clk = 1'b0;
     endtask
 
@@ -61,6 +64,7 @@ module reset_test;
         reset_n = 1'bx;
         code = 'x;
         comparator_out = 1'bx;
+        idle = 1'bx;
 
         // Assert reset with the other inputs unknown
         #10 reset_n = 1'b0;
@@ -73,8 +77,8 @@ module reset_test;
 
         // Release and keep clocking random inputs
         #(Period / 4) reset_n = 1'b1;
-        repeat (100) random_cycle();
-        sample("RESET_N released, 100 random cycles");
+        repeat (200) random_cycle();
+        sample("RESET_N released, 200 random cycles");
 
         // Print the output bits unknown at any sample
         for (int index = 0; index < Width; index++)

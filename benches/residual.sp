@@ -66,10 +66,14 @@ ccode7 code7 0 20f
 ccode8 code8 0 20f
 ccode9 code9 0 20f
 
+* Hold IDLE low through 1 kohm
+ridle idle 0 1k
+cidle idle 0 20f
+
 * Control logic in Icarus
-ain [clk reset_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 comparator_out] [d_clk d_reset d_in9 d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_comparator] logic_input
+ain [clk reset_n code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 comparator_out idle] [d_clk d_reset d_in9 d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_comparator d_idle] logic_input
 .model logic_input adc_bridge(in_low={vdd_logic/2} in_high={vdd_logic/2} rise_delay=1n fall_delay=1n)
-acontrol [d_clk d_reset d_in9 d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_comparator]
+acontrol [d_clk d_reset d_in9 d_in8 d_in7 d_in6 d_in5 d_in4 d_in3 d_in2 d_in1 d_in0 d_comparator d_idle]
 + [d_coarse31 d_coarse30 d_coarse29 d_coarse28 d_coarse27 d_coarse26 d_coarse25 d_coarse24 d_coarse23 d_coarse22 d_coarse21 d_coarse20 d_coarse19 d_coarse18 d_coarse17 d_coarse16 d_coarse15 d_coarse14 d_coarse13 d_coarse12 d_coarse11 d_coarse10 d_coarse9 d_coarse8 d_coarse7 d_coarse6 d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_fine31 d_fine30 d_fine29 d_fine28 d_fine27 d_fine26 d_fine25 d_fine24 d_fine23 d_fine22 d_fine21 d_fine20 d_fine19 d_fine18 d_fine17 d_fine16 d_fine15 d_fine14 d_fine13 d_fine12 d_fine11 d_fine10 d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_centre d_run d_enable d_zero d_latch d_done] controller
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tintap_ctrl.vvp"]
 aout [d_coarse31 d_coarse30 d_coarse29 d_coarse28 d_coarse27 d_coarse26 d_coarse25 d_coarse24 d_coarse23 d_coarse22 d_coarse21 d_coarse20 d_coarse19 d_coarse18 d_coarse17 d_coarse16 d_coarse15 d_coarse14 d_coarse13 d_coarse12 d_coarse11 d_coarse10 d_coarse9 d_coarse8 d_coarse7 d_coarse6 d_coarse5 d_coarse4 d_coarse3 d_coarse2 d_coarse1 d_coarse0 d_fine31 d_fine30 d_fine29 d_fine28 d_fine27 d_fine26 d_fine25 d_fine24 d_fine23 d_fine22 d_fine21 d_fine20 d_fine19 d_fine18 d_fine17 d_fine16 d_fine15 d_fine14 d_fine13 d_fine12 d_fine11 d_fine10 d_fine9 d_fine8 d_fine7 d_fine6 d_fine5 d_fine4 d_fine3 d_fine2 d_fine1 d_fine0 d_trim4 d_trim3 d_trim2 d_trim1 d_trim0 d_centre d_run d_enable d_zero d_latch d_done]

@@ -7,6 +7,7 @@ module tintap_ctrl (
     input  logic        reset_n,
     input  logic [9:0]  code,
     input  logic        comparator_out,
+    input  logic        idle,
     output logic [31:0] coarse_select,
     output logic [31:0] fine_select,
     output logic [4:0]  trim,
@@ -19,18 +20,26 @@ module tintap_ctrl (
 );
 
     localparam int WaitCycles  = 14;
+    localparam int FrameWait   = 8;     // frame start to auto-zero, set by the background bench
     localparam int StepCycles  = 12;
     localparam int ZeroCycles  = 2;
     localparam int SenseCycles = 8;
     localparam logic [4:0] CalibrationTap = 5'd16;
+    localparam logic [4:0] FirstTrial = 5'b10000;
 
-    typedef enum logic [1:0] {Waiting, Stepping, Done} state_t;
+    // Finished: a background search has ended and IDLE is still high
+    typedef enum logic [1:0] {Waiting, Stepping, Done, Finished} state_t;
 
     logic [1:0]  sync;
     logic        released;
     state_t      state;
     logic [3:0]  count;
     logic [2:0]  bit_index;
+    logic [4:0]  search;
+    logic [4:0]  applied;
+    logic [4:0]  decided;
+    logic [3:0]  wait_last;
+    logic        running;
 
     // Synchronise reset release
     always_ff @(posedge clk or negedge reset_n) begin
@@ -40,17 +49,34 @@ module tintap_ctrl (
 
     assign released = sync[1];
 
-    // Sequence the calibration
+    // Run the search at start-up, and after it only inside an idle frame
+    assign running = !cal_done || idle;
+    assign wait_last = cal_done ? 4'(FrameWait - 1) : 4'(WaitCycles - 1);
+
+    // Keep the trial bit only while the sink is below the source
+    always_comb begin
+        decided = search;
+        if (!comparator_out) decided[bit_index] = 1'b0;
+    end
+
+    // Sequence the start-up and background searches
+    // search is the shadow register; trim is what the sink carries
     always_ff @(posedge clk or negedge released) begin
         if (!released) begin
             state     <= Waiting;
             count     <= '0;
             bit_index <= 3'd4;
-            trim      <= 5'b10000;
+            search    <= FirstTrial;
+            applied   <= FirstTrial;
+            trim      <= FirstTrial;
         end else begin
             case (state)
                 Waiting: begin
-                    if (count == WaitCycles - 1) begin
+                    if (!running) begin
+                        state <= Done;
+                        count <= '0;
+                        trim  <= applied;
+                    end else if (count == wait_last) begin
                         state <= Stepping;
                         count <= '0;
                     end else begin
@@ -59,24 +85,43 @@ module tintap_ctrl (
                 end
 
                 Stepping: begin
-                    if (count == StepCycles - 1) begin
+                    if (!running) begin
+                        // Drop the step; the next frame repeats it
+                        state <= Done;
                         count <= '0;
-
-                        // Keep the trial bit only while the sink is below the source
-                        if (!comparator_out) trim[bit_index] <= 1'b0;
-
+                        trim  <= applied;
+                    end else if (count == StepCycles - 1) begin
+                        count <= '0;
                         if (bit_index == 3'd0) begin
-                            state <= Done;
+                            // Apply the finished search on one edge
+                            if (cal_done) state <= Finished;
+                            else          state <= Done;
+                            applied   <= decided;
+                            trim      <= decided;
+                            search    <= FirstTrial;
+                            bit_index <= 3'd4;
                         end else begin
                             bit_index <= bit_index - 1'b1;
-                            trim[bit_index - 1'b1] <= 1'b1;
+                            search    <= decided | (5'd1 << (bit_index - 1'b1));
+                            trim      <= decided | (5'd1 << (bit_index - 1'b1));
                         end
                     end else begin
                         count <= count + 1'b1;
                     end
                 end
 
-                default: ;
+                Done: begin
+                    // Start a frame with the shadow trial on the sink
+                    if (idle) begin
+                        state <= Waiting;
+                        count <= 4'd1;
+                        trim  <= search;
+                    end
+                end
+
+                default: begin
+                    if (!idle) state <= Done;
+                end
             endcase
         end
     end
@@ -99,13 +144,19 @@ module tintap_ctrl (
             // Use next-cycle phase so the outputs change on the step's own edge
             case (state)
                 Waiting: begin
-                    if (count == WaitCycles - 1) begin
+                    if (!running) begin
+                        bias_enable <= 1'b0;
+                        centre      <= 1'b1;
+                    end else if (count == wait_last) begin
                         auto_zero <= 1'b1;
                     end
                 end
 
                 Stepping: begin
-                    if (count == StepCycles - 1) begin
+                    if (!running) begin
+                        bias_enable <= 1'b0;
+                        centre      <= 1'b1;
+                    end else if (count == StepCycles - 1) begin
                         if (bit_index == 3'd0) begin
                             bias_enable <= 1'b0;
                             centre      <= 1'b1;
@@ -123,6 +174,15 @@ module tintap_ctrl (
                     end
                 end
 
+                Done: begin
+                    // Take the centring leg off while a trial code is applied
+                    if (idle) begin
+                        centre <= 1'b0;
+                    end else begin
+                        bias_enable <= 1'b0;
+                    end
+                end
+
                 default: begin
                     bias_enable <= 1'b0;
                 end
@@ -131,13 +191,14 @@ module tintap_ctrl (
     end
 
     // Register the code as one-hot selects
+    // Hold the calibration taps during start-up and idle frames
     always_ff @(posedge clk or negedge released) begin
         if (!released) begin
             coarse_select <= 32'd1 << CalibrationTap;
             fine_select   <= 32'd1;
         end else begin
-            coarse_select <= 32'd1 << (cal_done ? code[9:5] : CalibrationTap);
-            fine_select   <= 32'd1 << (cal_done ? code[4:0] : 5'd0);
+            coarse_select <= 32'd1 << (cal_done && !idle ? code[9:5] : CalibrationTap);
+            fine_select   <= 32'd1 << (cal_done && !idle ? code[4:0] : 5'd0);
         end
     end
 
