@@ -20,11 +20,11 @@ set_timing_derate -early -net_delay 0.95
 set_timing_derate -late -net_delay 1.05
 
 # Drive the inputs and load the outputs
-set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk code* comparator_out reset_n}]
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [get_ports {clk code* comparator_out idle reset_n}]
 set_load 0.01 [all_outputs]
 
 # Budget a fifth of the period outside
-set_input_delay [expr $clk_period * 0.2] -clock clk [get_ports {code* comparator_out}]
+set_input_delay [expr $clk_period * 0.2] -clock clk [get_ports {code* comparator_out idle}]
 set_output_delay [expr $clk_period * 0.2] -clock clk [all_outputs]
 
 # Bound RESET_N, which is asynchronous: the two-stage synchroniser takes its release
