@@ -41,14 +41,15 @@ def main(folder, target):
     shadow = np.where(trial, codes, np.nan)
 
     # Draw the trim code and the logic inputs and outputs
-    figure, axes = plt.subplots(2, 1, figsize=(7, 5), sharex=True,
+    figure, axes = plt.subplots(2, 1, figsize=(7, 5.5), sharex=True,
                                 gridspec_kw={"height_ratios": [2, 1]})
     axes[0].step(cycles, applied, where="post", label="applied trim (centring leg on)")
     axes[0].step(cycles, shadow, where="post", linestyle="--",
                  label="trial code of the search (centring leg off)")
-    axes[0].set_yticks(sorted(set(codes)))
+    axes[0].set_ylim(-1, 32)
+    axes[0].set_yticks(range(0, 32, 4))
     axes[0].set_ylabel("Trim code on the sink")
-    axes[0].legend(loc="best", fontsize="small")
+    axes[0].legend(loc="upper right", fontsize="small")
     axes[1].plot(cycles, columns["v(idle)"][inside], label="IDLE")
     axes[1].plot(cycles, columns["v(bias_enable)"][inside], linestyle="--",
                  label="comparator bias")
