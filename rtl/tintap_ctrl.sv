@@ -20,7 +20,7 @@ module tintap_ctrl (
 );
 
     localparam int WaitCycles  = 14;
-    localparam int FrameWait   = 8;     // frame start to auto-zero, set by the background bench
+    localparam int FrameWait   = 8;     // frame edge of the first auto-zero, chosen by the background bench
     localparam int StepCycles  = 12;
     localparam int ZeroCycles  = 2;
     localparam int SenseCycles = 8;
