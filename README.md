@@ -96,7 +96,7 @@ The command benches model_inl and model_match (`scripts/model_bench.py`) take ev
 
 ## Logic
 
-`benches/logic_bench.sv` is a self-checking Icarus bench around tintap_ctrl with a comparator model that answers from a target trim code and an offset. It runs a calibration for every target from 0 to 31 at three offsets, and checks the cycle on which CAL_DONE rises, that CODE is ignored during calibration and registered after it, one-hot selects at every edge, resets during calibration, and reset releases next to a clock edge. `benches/reset_test.sv` holds RESET_N low with every other input unknown or random and counts the output bits that are still unknown. `flow/run.sh` takes tintap_ctrl through the kit's stock ORFS flow on ihp-sg13g2 at 1 MHz with slow and fast corners and a 5% derate, prints the slack of each corner and the detailed-route violations, and runs the reset test again on the routed netlist with the kit's cell models.
+`benches/logic_bench.sv` is a self-checking Icarus bench around tintap_ctrl with a comparator model that answers from a target trim code and an offset. It runs a calibration for every target from 0 to 31 at three offsets, and checks the cycle on which CAL_DONE rises, that CODE is ignored during calibration and registered after it, one-hot selects at every edge, resets during calibration, and reset releases next to a clock edge. It then runs the background search against a cycle-by-cycle model of the frame, in frames of every length from 1 to 40 cycles, and checks the phases and the trim after every edge, that the applied trim changes only on the edge that ends a search, that the comparator is biased only while a step runs, and that the selects take CODE on the edge after IDLE falls. It also covers searches that follow a target moved between them, resets at six points of a frame, IDLE toggled at random during the start-up calibration, and a frame that is already open when CAL_DONE rises. `benches/reset_test.sv` holds RESET_N low with every other input, IDLE included, unknown or random and counts the output bits that are still unknown. `flow/run.sh` takes tintap_ctrl through the kit's stock ORFS flow on ihp-sg13g2 at 1 MHz with slow and fast corners and a 5% derate, prints the slack of each corner and the detailed-route violations, and runs the reset test again on the routed netlist with the kit's cell models.
 
 ## Layout
 
@@ -126,6 +126,7 @@ The picture is made by `make picture` from the GDS that `make layout` writes. Th
 | CLK | input | 1.2 V, 1 MHz | Logic and calibration clock |
 | RESET_N | input | 1.2 V | Asynchronous assert, synchronised release, starts calibration. Release it at least 50 us after VDD, VDD_LOGIC, VREFP, VREFN and IBIAS are all within range |
 | CODE[9:0] | input | 1.2 V | Output code, sampled on each rising CLK edge once calibrated |
+| IDLE | input | 1.2 V | High during your idle frames, when VOUT is not in use, for background recalibration. Sampled on each rising CLK edge, like CODE. Tie it low if you do not use the mode |
 | CAL_DONE | output | 1.2 V | Rises when calibration ends |
 | VOUT | output | 0.3 to 1.3 V | Buffered output into 10 pF in parallel with 100 kohm |
 
@@ -142,6 +143,24 @@ RESET_N low sets the trim code to 16, closes the run switch, selects coarse tap 
 | Latch and decide | 2 | open | The latch resolves, and the bit is kept while the sink current is below the source current |
 
 CAL_DONE rises 76 cycles after reset release. The 1/8-unit centring leg then switches on, which centres the residual within half a trim step, and the selects take the code on CODE. A new RESET_N low restarts the sequence at any time, and CODE is ignored until CAL_DONE rises.
+
+### Background recalibration
+
+While CAL_DONE and IDLE are both high, the logic runs the start-up search again, one step at a time, on a shadow trim register. The sink carries a trial code only inside a frame, and the trim it carries outside frames changes only on the edge that ends a complete search, where the new trim and the centring leg are applied together. With IDLE held low the logic behaves exactly as without the mode.
+
+| Rising CLK edge of a frame | What happens |
+|---|---|
+| 1, the first that sees IDLE high | The trial code goes onto the sink, the centring leg turns off, the comparator is biased and the selects go to coarse tap 16 and interpolator tap 0 |
+| 8 to 9 | Auto-zero, run switch closed |
+| 10 to 17 | Sense, run switch open |
+| 18 to 19 | Latch, run switch open |
+| 20 | Decision, then the next step's trial bit and auto-zero, or after bit 0 the new trim with the centring leg |
+| 32, 44, 56, 68 | Decisions of the following steps while IDLE stays high |
+| The first that sees IDLE low | The step in progress is dropped, the sink returns to the applied trim with the centring leg, the comparator is unbiased and the selects take CODE |
+
+A frame of 20 cycles or more therefore makes one decision, a whole search takes five such frames, and a frame of 68 cycles holds a whole search. A shorter frame makes no progress, and the next frame repeats the step that was dropped. A search that ends inside a frame leaves the rest of the frame idle, and the next frame starts a new search from trim code 16. CODE is sampled on every edge during a frame and applied on the edge after IDLE falls. A RESET_N low at any time restarts the start-up calibration.
+
+The mode repairs a start-up calibration that ran before the references or the bias were valid. The trim found at start-up already holds over temperature and supply.
 
 ## Files
 
