@@ -1,18 +1,42 @@
 Buffer loop gain
-* supplies and bias
-vsupply vdd 0 {vdd}
-ireference 0 biasgate 1u
-rreference biasgate 0 10meg
-xbiasdiode biasgate biasgate 0 0 sg13_hv_nmos w=2u l=2u
-xbiasout ib biasgate 0 0 sg13_hv_nmos w=2u l=2u
+.include $ROOT/circuits/fine_mux.spice
 
-* input through source impedance
+* supplies, references and bias
+vsupply vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
+vrefp_source vrefp_source 0 1.3
+rrefp vrefp_source vrefp 100
+crefp vrefp 0 100p
+iref 0 ibias 1u
+rref 0 ibias 10meg
+xbias vdd 0 ibias ib_vi ib_buf ib_rail ib_cmp ib_nm mirror_cascode bias
+xrail vdd 0 vrefp ib_rail vsw switch_rail
+
+* input through the worst tap's source impedance
+* Fine tap 31 at the middle coarse tap: the string's 16 kohm on either side,
+* the coarse tap and run switches, then 31 units of the drawn interpolator.
+* Its top unit ends on the source mirror's output, a few fF at AC.
 vinput source 0 {input_level}
-rinput source inp 100
-cinput inp 0 100p
+rinput source level 100
+cinput level 0 100p
+xstring1 level string1 0 rppd w=6u l=46u
+xstring2 string1 string2 0 rppd w=6u l=46u
+xstring3 string2 string3 0 rppd w=6u l=46u
+xstring4 string3 string4 0 rppd w=6u l=46u
+xstring5 string4 string5 0 rppd w=6u l=46u
+xstring6 string5 string6 0 rppd w=6u l=46u
+xstring7 string6 string7 0 rppd w=6u l=46u
+xstring8 string7 tap 0 rppd w=6u l=46u
+xcoarse tap ct vsw 0 vsw 0 tgate
+xsense ib ct vsw 0 vsw 0 cal_switch
+xinterp ib t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 top 0 interp
+
+* fine multiplexer with tap 31 selected
+xfine 0 vdd_logic vsw inp ib t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd_logic fine_mux
 
 * buffer in unity gain, loop broken at the output
-xbuffer vdd 0 inp feedback out ib buffer
+xbuffer vdd 0 inp feedback out ib_buf buffer
 vprobe out feedback dc 0 ac {voltage_injection}
 iprobe 0 out ac {1-voltage_injection}
 
@@ -20,8 +44,18 @@ iprobe 0 out ac {1-voltage_injection}
 cload out 0 10p
 rload out 0 100k
 
+* estimate wire loads
+xwire_ct ct 0 cparasitic c=20f
+xwire_ib ib 0 cparasitic c=20f
+xwire_top top 0 cparasitic c=10f
+xwire_vsw vsw 0 cparasitic c=200f
+xwire_inp inp 0 cparasitic c=20f
+xwire_out out 0 cparasitic c=30f
+
 .param voltage_injection=1 input_level=0.8
-.option method=gear reltol=1e-4
+* The extracted interpolator ties each resistor body to the rest by
+* capacitors only, so DC needs rshunt.
+.option method=gear reltol=1e-4 rshunt=1e15
 
 .control
 set num_threads=1

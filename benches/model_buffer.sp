@@ -12,8 +12,9 @@ iref 0 ibias 1u
 rref 0 ibias 10meg
 xbias vdd 0 ibias ib_vi ib_buf ib_rail ib_cmp ib_nm mirror_cascode bias
 
-* Input at mid-scale, then a 10 mV step that keeps the buffer out of slew
-vinput input 0 pwl(0 0.8 1u 0.8 1.001u 0.81)
+* Input level, then a 10 mV step on top that keeps the buffer out of slew
+vlevel level 0 dc 0.8
+vinput input level pwl(0 0 1u 0 1.001u 0.01)
 
 * Buffer in unity gain with the output load
 xbuffer vdd 0 input vout vout ib_buf buffer
@@ -22,16 +23,21 @@ rload vout 0 100k
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
 
 * Fail on an operating point that only the transient fallback finds
 optran 1 1 1 0 0 0
 
-* Step the input and write the response
+* Sweep the input over the codes' levels in steps of 16 codes
+dc vlevel 0.3 1.3 0.015625
+wrdata buffer_dc.txt v(input) v(vout)
+
+* Step the input at mid-scale and write the response
+alter vlevel dc = 0.8
 tran 2n 6u 0 2n
-set wr_singlescale
-set wr_vecnames
-set numdgt=12
 wrdata buffer.txt v(input) v(vout)
-echo "model_buffer: wrote the step"
+echo "model_buffer: wrote the sweep and the step"
 .endc
 .end

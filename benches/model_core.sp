@@ -1,8 +1,9 @@
 Tintap model core deck
 
 * scripts/model_bench.py writes this deck into each run folder with the
-* corner header and the cells in place of the markers, so one deck gives the
-* model's parameters and the transistor boundaries of one die.
+* corner header, the cells and, for model_match, the fine switches and the
+* loaded buffer of benches/model_output.sp in place of the markers, so one deck
+* gives the model's parameters and the output of one die.
 .include @HEADER@
 .include @NETLIST@
 
@@ -11,8 +12,9 @@ Tintap model core deck
 * about 1 uV, where a unit of the string steps 31 mV.
 .option klu method=gear reltol=1e-6 rshunt=1e15
 
-* Supply
+* Supplies
 vdd vdd 0 {vdd}
+vlogic vdd_logic 0 {vdd_logic}
 
 * References through their source impedance
 vrefp_source vrefp_source 0 1.3
@@ -59,20 +61,25 @@ xlevel_run select_run run_on run_off vsw level
 * Tap selects for the taps that are read, with tap 16 on for the search
 vtap0 select_tap0 0 dc 0
 vtap1 select_tap1 0 dc 0
+vtap7 select_tap7 0 dc 0
 vtap15 select_tap15 0 dc 0
 vtap16 select_tap16 0 dc 1
+vtap23 select_tap23 0 dc 0
 vtap30 select_tap30 0 dc 0
 vtap31 select_tap31 0 dc 0
 xlevel_tap0 select_tap0 on0 off0 vsw level
 xlevel_tap1 select_tap1 on1 off1 vsw level
+xlevel_tap7 select_tap7 on7 off7 vsw level
 xlevel_tap15 select_tap15 on15 off15 vsw level
 xlevel_tap16 select_tap16 on16 off16 vsw level
+xlevel_tap23 select_tap23 on23 off23 vsw level
 xlevel_tap30 select_tap30 on30 off30 vsw level
 xlevel_tap31 select_tap31 on31 off31 vsw level
 
 * Hold every other tap switch off
 vidle select_idle 0 dc 0
 xlevel_idle select_idle idle_on idle_off vsw level
+
 
 * Bias and switch rail
 xbias vdd 0 ibias ib_vi ib_buf ib_rail ib_cmp ib_nm mirror_cascode bias
@@ -89,7 +96,7 @@ xgate3 c3 ct idle_on idle_off vsw 0 tgate
 xgate4 c4 ct idle_on idle_off vsw 0 tgate
 xgate5 c5 ct idle_on idle_off vsw 0 tgate
 xgate6 c6 ct idle_on idle_off vsw 0 tgate
-xgate7 c7 ct idle_on idle_off vsw 0 tgate
+xgate7 c7 ct on7 off7 vsw 0 tgate
 xgate8 c8 ct idle_on idle_off vsw 0 tgate
 xgate9 c9 ct idle_on idle_off vsw 0 tgate
 xgate10 c10 ct idle_on idle_off vsw 0 tgate
@@ -105,7 +112,7 @@ xgate19 c19 ct idle_on idle_off vsw 0 tgate
 xgate20 c20 ct idle_on idle_off vsw 0 tgate
 xgate21 c21 ct idle_on idle_off vsw 0 tgate
 xgate22 c22 ct idle_on idle_off vsw 0 tgate
-xgate23 c23 ct idle_on idle_off vsw 0 tgate
+xgate23 c23 ct on23 off23 vsw 0 tgate
 xgate24 c24 ct idle_on idle_off vsw 0 tgate
 xgate25 c25 ct idle_on idle_off vsw 0 tgate
 xgate26 c26 ct idle_on idle_off vsw 0 tgate
@@ -129,6 +136,9 @@ xinterp ib t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t2
 * Calibration sense path
 xsense ib ct run_on run_off vsw 0 cal_switch
 
+@OUTPUT@
+
+
 * Estimate wire loads
 xwire_ct ct 0 cparasitic c=20f
 xwire_ib ib 0 cparasitic c=20f
@@ -143,7 +153,7 @@ set num_threads=1
 optran 1 1 1 0 0 0
 
 * Save what the model and the boundaries need
-save v(vrefp) v(vrefn) v(ib) v(ct) v(top) v(x) v(vsw)
+save v(vrefp) v(vrefn) v(ib) v(ct) v(top) v(x) v(vsw) @OUTPUT_NODES@
 + v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(c16)
 + v(c17) v(c18) v(c19) v(c20) v(c21) v(c22) v(c23) v(c24) v(c25) v(c26) v(c27) v(c28) v(c29) v(c30) v(c31)
 + v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)
@@ -302,16 +312,23 @@ foreach weight 8 4 2 1 0
     end
   else
     echo "trim_code = $&code"
-    echo "model_core: point $&last final trim $&code, tap 16"
+    echo "model_core: point $&last final trim $&code, tap 16, fine 0"
   end
 end
 
 * Read each tap after calibration, turning the next tap on and then the last off
 * A move to a far tap swings IB by up to 1 V, and the sink cascode leaves
 * saturation near 0.3 V, so far moves take @TAP_STEPS@ points each way and near
-* ones @NEAR_STEPS@.
+* ones @NEAR_STEPS@. After each coarse move the fine selection turns to the next
+* entry of fine_after.
+let fine = 0
+let target = 0
+let index = 0
+let level0 = 0
+let level31 = 0
+compose fine_after values @FINE_AFTER@
 set previous = 16
-foreach tap 15 1 0 30 31
+foreach tap @TAPS@
   if abs($tap - $previous) gt 1
     set fractions = ( @TAP_FRACTIONS@ )
   else
@@ -332,14 +349,45 @@ foreach tap 15 1 0 30 31
   end
   set previous = $tap
   let last = point - 1
-  echo "model_core: point $&last final trim $&code, tap $tap"
+  echo "model_core: point $&last final trim $&code, tap $tap, fine $&fine"
+
+  * Turn the fine selection, the new switch on before the old one off
+  * With both off, the buffer input would float, which DC does not solve. With
+  * both on, about 2 uA flows from tap 31 to IB for a few points, and the level
+  * shifter's latch flips take about 2000 iterations each, so the taps are read
+  * in an order that turns the selection once.
+  let target = fine_after[index]
+  let index = index + 1
+  if target ne fine
+    foreach fraction @FINE_FRACTIONS@
+      let level0 = (fine eq 0) + (target eq 0) * $fraction
+      let level31 = (fine eq 31) + (target eq 31) * $fraction
+      alter vfine0 dc = $&level0
+      alter vfine31 dc = $&level31
+      let point = point + 1
+      stop after $&point
+      resume
+    end
+    foreach fraction @FINE_FRACTIONS@
+      let level0 = (target eq 0) + (fine eq 0) * (1 - $fraction)
+      let level31 = (target eq 31) + (fine eq 31) * (1 - $fraction)
+      alter vfine0 dc = $&level0
+      alter vfine31 dc = $&level31
+      let point = point + 1
+      stop after $&point
+      resume
+    end
+    let fine = target
+    let last = point - 1
+    echo "model_core: point $&last final trim $&code, tap $tap, fine $&fine"
+  end
 end
 
 * Write every point for the script
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata core.txt v(vrefp) v(vrefn) v(ib) v(ct) v(top) v(x) v(vsw)
+wrdata core.txt v(vrefp) v(vrefn) v(ib) v(ct) v(top) v(x) v(vsw) @OUTPUT_NODES@
 + v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(c16)
 + v(c17) v(c18) v(c19) v(c20) v(c21) v(c22) v(c23) v(c24) v(c25) v(c26) v(c27) v(c28) v(c29) v(c30) v(c31)
 + v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)

@@ -96,13 +96,17 @@ module tintap(VDD, VDD_LOGIC, VSS, VREFP, VREFN, CODE, VOUT);
   parameter real residual_middle = 0.0;
   parameter real residual_top = 0.0;
 
-  // Untrimmed buffer offset and its first-order settling time constant
-  parameter real offset = 0.0;
+  // Untrimmed buffer offset at codes 0, 512 and 992, which moves with the input level
+  parameter real offset_bottom = 0.0;
+  parameter real offset_middle = 0.0;
+  parameter real offset_top = 0.0;
+
+  // First-order settling time constant of the buffer
   parameter real tau = 0.5e-6 from (0:inf);
 
-  integer coarse, fine;
+  integer coarse, fine, code;
   real threshold, coarse_total, coarse_below, fine_total, fine_below;
-  real residual, tap, bottom, span, target;
+  real residual, offset, tap, bottom, span, target;
 
   analog begin
     // Read the code bits at half the logic supply
@@ -201,6 +205,13 @@ module tintap(VDD, VDD_LOGIC, VSS, VREFP, VREFN, CODE, VOUT);
       residual = residual_bottom + (residual_middle - residual_bottom) * coarse / 16.0;
     else
       residual = residual_middle + (residual_top - residual_middle) * (coarse - 16) / 15.0;
+
+    // Interpolate the buffer offset between codes 0, 512 and 992, on to 1023
+    code = 32 * coarse + fine;
+    if (code <= 512)
+      offset = offset_bottom + (offset_middle - offset_bottom) * code / 512.0;
+    else
+      offset = offset_middle + (offset_top - offset_middle) * (code - 512) / 480.0;
 
     // Coarse tap, raised by the residual through the string on either side
     tap = V(VREFN, VSS) + V(VREFP, VREFN) * coarse_below / coarse_total

@@ -13,30 +13,41 @@ import numpy as np
 USAGE = """usage: python3 scripts/model_bench.py inl|match, as a signoff command bench
 
   inl     model_inl: end-point INL, smallest step and boundary DNL of the model
-  match   model_match: model boundary DNL against the transistors of the same core deck
+  match   model_match: model boundary DNL and INL against VOUT of the same core deck
 
 Each run takes the model's figures from one core deck and one buffer deck at
-its corner and seed, writes them into the model's instance and sweeps all
-1024 codes."""
+its corner and seed, writes them into the model's instance and sweeps all 1024
+codes. In match the core deck also carries the fine switches and the loaded
+buffer, and the buffer offset comes from it, so that the model and VOUT
+describe one die."""
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CODES = 1024
 UNITS = 32
 BOUNDARIES = {"bottom": 1, "middle": 16, "top": 31}
-RESIDUAL_TAPS = {"bottom": 0, "middle": 16, "top": 31}
+RESIDUAL_CODES = {"bottom": 0, "middle": 512, "top": 992}
+OFFSET_CODES = {"bottom": 0, "middle": 512, "top": 992}
+# Coarse taps read after calibration at tap 16, and the fine tap selected after each
+READS = {"inl": ((0, 31), (0, 0)),
+         "match": ((15, 1, 0, 31, 30, 23, 15, 7, 0), (0, 0, 0, 31, 31, 31, 31, 31, 31))}
+# Codes where the model's INL is held against VOUT's, the end points left out
+INL_CODES = (31, 32, 255, 480, 511, 512, 767, 991, 992)
 # Sweep points of each move; fewer left points that fell back to gmin stepping
 LEG_STEPS = 16
 TAP_STEPS = 8
 NEAR_STEPS = 2
+FINE_STEPS = 4
 # The second state of vi_amp leaves X about 0.5 V below VREFP
 X_TOLERANCE = 0.02
+# IB at one coarse tap read twice, about 1 uV apart at reltol 1e-6
+REPEAT_TOLERANCE = 1e-5
 RESIDUAL_COLUMNS = ("@n.xsense.xrun.xn.nsg13_hv_nmos[ids]",
                     "@n.xsense.xrun.xp.nsg13_hv_pmos[ids]",
                     "@n.xsense.xsense1.nr1[ibody]")
 TAP_SWITCH = ("@n.xgate16.xn.nsg13_hv_nmos[gds]", "@n.xgate16.xp.nsg13_hv_pmos[gds]")
 RUN_SWITCH = ("@n.xsense.xrun.xn.nsg13_hv_nmos[gds]", "@n.xsense.xrun.xp.nsg13_hv_pmos[gds]")
-POINT_LINE = re.compile(r"model_core: point (\d+) (search|final) trim (\d+)(?:, tap (\d+))?")
+POINT_LINE = re.compile(r"model_core: point (\d+) (search|final) trim (\d+)(?:, tap (\d+), fine (\d+))?")
 
 
 class BenchError(Exception):
@@ -105,8 +116,20 @@ def read_table(path):
     return {name: data[:, index] for index, name in enumerate(names)}
 
 
-def read_points(lines):
-    """Sweep point of each search trial and each tap after calibration."""
+def read_codes(mode):
+    """Codes that the core deck reads after calibration, in order."""
+    taps, fines = READS[mode]
+    codes, fine = [512], 0
+    for tap, target in zip(taps, fines):
+        codes.append(UNITS * tap + fine)
+        if target != fine:
+            fine = target
+            codes.append(UNITS * tap + fine)
+    return codes
+
+
+def read_points(lines, codes):
+    """Sweep point of each search trial and of each code read after calibration."""
     search, final, trim = [], {}, None
     for line in lines:
         match = POINT_LINE.search(line)
@@ -114,14 +137,16 @@ def read_points(lines):
             point, kind, code = int(match.group(1)), match.group(2), int(match.group(3))
             if kind == "search":
                 search.append((point, code))
+            elif match.group(4) is None:
+                raise BenchError(f"core deck line names no tap: {line.strip()}")
             else:
-                final[int(match.group(4))] = point
+                final[UNITS * int(match.group(4)) + int(match.group(5))] = point
         found = re.match(r"trim_code = ([0-9.e+-]+)\s*$", line)
         if found:
             trim = int(round(float(found.group(1))))
-    missing = [tap for tap in (0, 1, 15, 16, 30, 31) if tap not in final]
+    missing = [code for code in codes if code not in final]
     if trim is None or len(search) != 5 or missing:
-        raise BenchError(f"core deck log lacks the trim code, a search trial or taps {missing}")
+        raise BenchError(f"core deck log lacks the trim code, a search trial or codes {missing}")
     return search, final, trim
 
 
@@ -154,8 +179,8 @@ def unit_errors(steps):
 
 
 def parameters(columns, final):
-    """The model's parameters from the core deck's points after calibration."""
-    middle = final[16]
+    """The model's parameters from the core deck's points after calibration, by code."""
+    middle = final[512]
     taps = coarse_taps(columns, middle)
     currents = np.array([columns[f"@n.xstring.xunit{unit}.nr1[ibody]"][middle] for unit in range(UNITS)])
     if not (np.all(currents > 0) or np.all(currents < 0)):
@@ -172,28 +197,54 @@ def parameters(columns, final):
     values["span_error"] = (interp[-1] - interp[0]) / step - 1.0
     values["coarse_unit_ohm"] = float(resistances.mean())
     values["switch_ohm"] = tap_switch + run_switch
-    for name, tap in RESIDUAL_TAPS.items():
-        values[f"residual_{name}"] = residual(columns, final[tap])
+    for name, code in RESIDUAL_CODES.items():
+        values[f"residual_{name}"] = residual(columns, final[code])
     return values
 
 
-def transistor_dnl(columns, final):
-    """Boundary DNL of the core: IB at tap k against interpolator tap 31 at tap k-1."""
+def output_offsets(columns, final):
+    """Buffer offset at the offset codes, from VOUT and the buffer input of the core deck."""
+    return {f"offset_{name}": columns["v(vout)"][final[code]] - columns["v(buffer_in)"][final[code]]
+            for name, code in OFFSET_CODES.items()}
+
+
+def buffer_offsets(columns, vrefn=0.3, vrefp=1.3):
+    """Buffer offset at the offset codes' levels, from the buffer deck's DC sweep."""
+    values = {}
+    for name, code in OFFSET_CODES.items():
+        level = vrefn + (vrefp - vrefn) * code / CODES
+        found = np.nonzero(np.abs(columns["v(input)"] - level) < 1e-6)[0]
+        if found.size != 1:
+            raise BenchError(f"buffer sweep has no single point at {level:.6f} V")
+        values[f"offset_{name}"] = columns["v(vout)"][found[0]] - columns["v(input)"][found[0]]
+    return values
+
+
+def output_dnl(columns, final):
+    """Boundary DNL at VOUT: code 32k against code 32k-1."""
     result = {}
     for name, tap in BOUNDARIES.items():
-        high, low = final[tap], final[tap - 1]
+        high, low = final[UNITS * tap], final[UNITS * tap - 1]
         lsb = (columns["v(vrefp)"][high] - columns["v(vrefn)"][high]) / CODES
-        result[name] = (columns["v(ib)"][high] - columns["v(t31)"][low]) / lsb - 1.0
+        result[name] = (columns["v(vout)"][high] - columns["v(vout)"][low]) / lsb - 1.0
     return result
 
 
-def buffer_figures(columns, step_time=1.0e-6):
-    """Offset before the step and the time to 63.2% of the step after it."""
-    time, source, output = columns["time"], columns["v(input)"], columns["v(vout)"]
+def output_inl(columns, final, codes):
+    """End-point INL at VOUT of the given codes, against codes 0 and 1023."""
+    bottom = columns["v(vout)"][final[0]]
+    lsb = (columns["v(vout)"][final[CODES - 1]] - bottom) / (CODES - 1)
+    if lsb <= 0:
+        raise BenchError("VOUT does not rise from code 0 to full scale")
+    return {code: (columns["v(vout)"][final[code]] - bottom) / lsb - code for code in codes}
+
+
+def time_constant(columns, step_time=1.0e-6):
+    """Time from the input step to 63.2% of the output step."""
+    time, output = columns["time"], columns["v(vout)"]
     before = time < 0.95 * step_time
     if before.sum() < 5 or time[-1] < 4 * step_time:
         raise BenchError("buffer step holds too few points before or after the step")
-    offset = float(np.mean(output[before] - source[before]))
     start = float(output[before][-1])
     end = float(output[-1])
     if abs(end - start) < 1e-3:
@@ -205,7 +256,7 @@ def buffer_figures(columns, step_time=1.0e-6):
     index = after[0]
     fraction = (level - output[index - 1]) / (output[index] - output[index - 1])
     crossing = time[index - 1] + fraction * (time[index] - time[index - 1])
-    return offset, crossing - step_time
+    return crossing - step_time
 
 
 def endpoint_inl(volts):
@@ -224,15 +275,15 @@ def largest(values):
 
 
 def model_figures(volts, vrefp, vrefn):
-    """INL, smallest step and boundary DNL of the swept model."""
+    """INL of every code, smallest step and boundary DNL of the swept model."""
     volts = np.asarray(volts, dtype=float)
     if volts.shape != (CODES,) or not np.all(np.isfinite(volts)):
         raise BenchError(f"model sweep holds {volts.shape} values, not {CODES}")
     inl, lsb = endpoint_inl(volts)
     ideal = (vrefp - vrefn) / CODES
-    dnl = {name: (volts[32 * tap] - volts[32 * tap - 1]) / ideal - 1.0
+    dnl = {name: (volts[UNITS * tap] - volts[UNITS * tap - 1]) / ideal - 1.0
            for name, tap in BOUNDARIES.items()}
-    return largest(inl), float(np.min(np.diff(volts)) / lsb), dnl
+    return inl, float(np.min(np.diff(volts)) / lsb), dnl
 
 
 def instance_lines(values):
@@ -249,36 +300,63 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
-def run_core(folder, settings):
-    report("core deck: DC trim search at tap 16, then taps 15, 1, 0, 30 and 31")
+def run_core(folder, settings, mode):
+    taps, fines = READS[mode]
+    codes = read_codes(mode)
+    output = mode == "match"
+    where = " at VOUT" if output else ", without the output path"
+    report(f"core deck: DC trim search at tap 16, then codes {', '.join(str(code) for code in codes)}{where}")
     text = render(BENCHES / "model_core.sp", {
+        "OUTPUT": f".include {BENCHES / 'model_output.sp'}" if output else "* Output path left out",
+        "OUTPUT_NODES": "v(buffer_in) v(vout)" if output else "",
         "HEADER": settings["SIGNOFF_HEADER"], "NETLIST": settings["SIGNOFF_NETLIST"],
         "FRACTIONS": fractions(LEG_STEPS), "OFF_FRACTIONS": off_fractions(),
         "TAP_FRACTIONS": fractions(TAP_STEPS), "NEAR": fractions(NEAR_STEPS),
-        "STEPS": LEG_STEPS, "TAP_STEPS": TAP_STEPS, "NEAR_STEPS": NEAR_STEPS})
+        "FINE_FRACTIONS": fractions(FINE_STEPS), "STEPS": LEG_STEPS, "TAP_STEPS": TAP_STEPS,
+        "NEAR_STEPS": NEAR_STEPS, "TAPS": " ".join(str(tap) for tap in taps),
+        "FINE_AFTER": " ".join(str(fine) for fine in fines)})
     lines = run_ngspice(folder, "core", text)
-    search, final, trim = read_points(lines)
+    search, final, trim = read_points(lines, codes)
     columns = read_table(folder / "core.txt")
     if len(columns["v(ib)"]) != max(final.values()) + 1:
         raise BenchError(f"core.txt holds {len(columns['v(ib)'])} points, the log {max(final.values()) + 1}")
     for point, code in search:
         report(f"core deck: trial {code}, residual {residual(columns, point) * 1e9:.3f} nA")
-    for tap, point in sorted(final.items()):
+    for code, point in sorted(final.items()):
         offset = columns["v(x)"][point] - columns["v(vrefp)"][point]
         if abs(offset) > X_TOLERANCE:
-            raise BenchError(f"X sits {offset * 1e3:.1f} mV from VREFP at tap {tap}: vi_amp is in its second state")
+            raise BenchError(f"X sits {offset * 1e3:.1f} mV from VREFP at code {code}: vi_amp is in its second state")
+        if output:
+            tap = columns["v(ib)"][point] if code % UNITS == 0 else columns["v(t31)"][point]
+            report(f"core deck: code {code}, buffer input {columns['v(buffer_in)'][point]:.6f} V "
+                   f"({(columns['v(buffer_in)'][point] - tap) * 1e6:.3f} uV from its tap), "
+                   f"VOUT {columns['v(vout)'][point]:.6f} V")
+    check_repeats(columns, final)
     report(f"core deck: trim code {trim}, {len(columns['v(ib)'])} sweep points")
     return columns, final, trim
 
 
+def check_repeats(columns, final):
+    """Fail where IB differs between two reads of one coarse tap."""
+    for code, point in final.items():
+        for other, second in final.items():
+            if other > code and other // UNITS == code // UNITS:
+                moved = columns["v(ib)"][second] - columns["v(ib)"][point]
+                if abs(moved) > REPEAT_TOLERANCE:
+                    raise BenchError(f"IB at coarse tap {code // UNITS} moved {moved * 1e6:.1f} uV "
+                                     f"between codes {code} and {other}")
+
+
 def run_buffer(folder, settings):
-    report("buffer deck: offset at 0.8 V and a 10 mV step")
+    report("buffer deck: offset from 0.3 to 1.3 V and a 10 mV step at 0.8 V")
     text = render(BENCHES / "model_buffer.sp", {
         "HEADER": settings["SIGNOFF_HEADER"], "NETLIST": settings["SIGNOFF_NETLIST"]})
     run_ngspice(folder, "buffer", text)
-    offset, tau = buffer_figures(read_table(folder / "buffer.txt"))
-    report(f"buffer deck: offset {offset * 1e3:.4f} mV, time constant {tau * 1e9:.1f} ns")
-    return offset, tau
+    offsets = buffer_offsets(read_table(folder / "buffer_dc.txt"))
+    tau = time_constant(read_table(folder / "buffer.txt"))
+    report(f"buffer deck: offset {', '.join(f'{value * 1e6:.1f}' for value in offsets.values())} uV "
+           f"at codes {', '.join(str(code) for code in OFFSET_CODES.values())}, time constant {tau * 1e9:.1f} ns")
+    return offsets, tau
 
 
 def run_model(folder, settings, values, vrefp, vrefn):
@@ -297,7 +375,7 @@ def run_string(folder, settings, columns, final):
         "HEADER": settings["SIGNOFF_HEADER"], "NETLIST": settings["SIGNOFF_NETLIST"]})
     run_ngspice(folder, "string", text)
     alone = read_table(folder / "string.txt")
-    middle = final[16]
+    middle = final[512]
     unit_alone = (alone["v(c16)"][0] - alone["v(c15)"][0]) / abs(alone["@n.xstring.xunit15.nr1[ibody]"][0])
     unit_core = ((columns["v(c16)"][middle] - columns["v(c15)"][middle])
                  / abs(columns["@n.xstring.xunit15.nr1[ibody]"][middle]))
@@ -318,36 +396,43 @@ def main(argv):
     report(f"{mode} at {settings['SIGNOFF_CORNER']}, seed {seed}")
 
     # Take the die's figures from one core deck and one buffer deck
-    columns, final, trim = run_core(folder, settings)
+    columns, final, trim = run_core(folder, settings, mode)
     values = parameters(columns, final)
-    offset, tau = run_buffer(folder, settings)
-    values["offset"] = offset
-    values["tau"] = tau
+    offsets, values["tau"] = run_buffer(folder, settings)
+    if mode == "match":
+        report("parameters: buffer offset from the core deck, the buffer deck's drawn on another die")
+        offsets = output_offsets(columns, final)
+    values.update(offsets)
     report(f"parameters: span error {values['span_error'] * 1e6:.2f} ppm, switches {values['switch_ohm']:.0f} ohm, "
            f"residual {values['residual_bottom'] * 1e9:.3f}, {values['residual_middle'] * 1e9:.3f}, "
-           f"{values['residual_top'] * 1e9:.3f} nA")
+           f"{values['residual_top'] * 1e9:.3f} nA, buffer offset {values['offset_bottom'] * 1e6:.1f}, "
+           f"{values['offset_middle'] * 1e6:.1f}, {values['offset_top'] * 1e6:.1f} uV")
 
     # Sweep the model with the die's figures
-    vrefp = float(columns["v(vrefp)"][final[16]])
-    vrefn = float(columns["v(vrefn)"][final[16]])
+    vrefp = float(columns["v(vrefp)"][final[512]])
+    vrefn = float(columns["v(vrefn)"][final[512]])
     volts = run_model(folder, settings, values, vrefp, vrefn)
     inl, step, dnl = model_figures(volts, vrefp, vrefn)
 
     print(f"trim_code = {trim}")
     if mode == "inl":
-        print(f"inl_lsb = {inl:.5f}")
+        print(f"inl_lsb = {largest(inl):.5f}")
         print(f"min_step_lsb = {step:.5f}")
         for name, value in dnl.items():
             report(f"boundary {name}")
             print(f"boundary_dnl_lsb = {value:.5f}")
     else:
         run_string(folder, settings, columns, final)
-        transistors = transistor_dnl(columns, final)
+        measured = output_dnl(columns, final)
         for name in BOUNDARIES:
-            report(f"boundary {name}: model {dnl[name]:.5f} LSB, transistors {transistors[name]:.5f} LSB")
-            print(f"gap_lsb = {dnl[name] - transistors[name]:.5f}")
+            report(f"boundary {name}: model {dnl[name]:.5f} LSB, VOUT {measured[name]:.5f} LSB")
+            print(f"gap_lsb = {dnl[name] - measured[name]:.5f}")
         for name in BOUNDARIES:
             print(f"model_dnl_lsb = {dnl[name]:.5f}")
+        measured = output_inl(columns, final, INL_CODES)
+        for code in INL_CODES:
+            report(f"code {code}: model INL {inl[code]:.5f} LSB, VOUT {measured[code]:.5f} LSB")
+            print(f"inl_gap_lsb = {inl[code] - measured[code]:.5f}")
 
     simulations = resource.getrusage(resource.RUSAGE_CHILDREN)
     script = resource.getrusage(resource.RUSAGE_SELF)
