@@ -1,5 +1,4 @@
 Buffer loop gain
-.include $ROOT/circuits/fine_mux.spice
 
 * supplies, references and bias
 vsupply vdd 0 {vdd}
@@ -13,9 +12,9 @@ xbias vdd 0 ibias ib_vi ib_buf ib_rail ib_cmp ib_nm mirror_cascode bias
 xrail vdd 0 vrefp ib_rail vsw switch_rail
 
 * input through the worst tap's source impedance
-* Fine tap 31 at the middle coarse tap: the string's 16 kohm on either side,
-* the coarse tap and run switches, then 31 units of the drawn interpolator.
-* Its top unit ends on the source mirror's output, a few fF at AC.
+* Fine tap 31 at the middle coarse tap: the 16 kohm that the string shows there
+* (eight of its units), the coarse tap and run switches, then 31 units of the
+* drawn interpolator, whose top unit ends on the source mirror's output.
 vinput source 0 {input_level}
 rinput source level 100
 cinput level 0 100p
@@ -31,9 +30,42 @@ xcoarse tap ct vsw 0 vsw 0 tgate
 xsense ib ct vsw 0 vsw 0 cal_switch
 xinterp ib t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31 top 0 interp
 
-* fine multiplexer with tap 31 selected
-xfine 0 vdd_logic vsw inp ib t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdd_logic fine_mux
+* fine switches with tap 31 selected through its level shifter
+* The idle switches' gates sit on the rails, where their level shifters hold
+* them, since 31 more latches would triple the operating point's time.
+xshift31 vdd_logic on31 off31 vdd_logic vsw 0 level_shifter
+xfine31 t31 inp on31 off31 vsw 0 tgate
+xfine0 ib inp 0 vsw vsw 0 tgate
+xfine1 t1 inp 0 vsw vsw 0 tgate
+xfine2 t2 inp 0 vsw vsw 0 tgate
+xfine3 t3 inp 0 vsw vsw 0 tgate
+xfine4 t4 inp 0 vsw vsw 0 tgate
+xfine5 t5 inp 0 vsw vsw 0 tgate
+xfine6 t6 inp 0 vsw vsw 0 tgate
+xfine7 t7 inp 0 vsw vsw 0 tgate
+xfine8 t8 inp 0 vsw vsw 0 tgate
+xfine9 t9 inp 0 vsw vsw 0 tgate
+xfine10 t10 inp 0 vsw vsw 0 tgate
+xfine11 t11 inp 0 vsw vsw 0 tgate
+xfine12 t12 inp 0 vsw vsw 0 tgate
+xfine13 t13 inp 0 vsw vsw 0 tgate
+xfine14 t14 inp 0 vsw vsw 0 tgate
+xfine15 t15 inp 0 vsw vsw 0 tgate
+xfine16 t16 inp 0 vsw vsw 0 tgate
+xfine17 t17 inp 0 vsw vsw 0 tgate
+xfine18 t18 inp 0 vsw vsw 0 tgate
+xfine19 t19 inp 0 vsw vsw 0 tgate
+xfine20 t20 inp 0 vsw vsw 0 tgate
+xfine21 t21 inp 0 vsw vsw 0 tgate
+xfine22 t22 inp 0 vsw vsw 0 tgate
+xfine23 t23 inp 0 vsw vsw 0 tgate
+xfine24 t24 inp 0 vsw vsw 0 tgate
+xfine25 t25 inp 0 vsw vsw 0 tgate
+xfine26 t26 inp 0 vsw vsw 0 tgate
+xfine27 t27 inp 0 vsw vsw 0 tgate
+xfine28 t28 inp 0 vsw vsw 0 tgate
+xfine29 t29 inp 0 vsw vsw 0 tgate
+xfine30 t30 inp 0 vsw vsw 0 tgate
 
 * buffer in unity gain, loop broken at the output
 xbuffer vdd 0 inp feedback out ib_buf buffer

@@ -152,24 +152,6 @@ set num_threads=1
 * Fail on an operating point that only the transient fallback finds
 optran 1 1 1 0 0 0
 
-* Save what the model and the boundaries need
-save v(vrefp) v(vrefn) v(ib) v(ct) v(top) v(x) v(vsw) @OUTPUT_NODES@
-+ v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(c16)
-+ v(c17) v(c18) v(c19) v(c20) v(c21) v(c22) v(c23) v(c24) v(c25) v(c26) v(c27) v(c28) v(c29) v(c30) v(c31)
-+ v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)
-+ v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31)
-+ @n.xsense.xrun.xn.nsg13_hv_nmos[ids] @n.xsense.xrun.xp.nsg13_hv_pmos[ids] @n.xsense.xsense1.nr1[ibody]
-+ @n.xsense.xrun.xn.nsg13_hv_nmos[gds] @n.xsense.xrun.xp.nsg13_hv_pmos[gds]
-+ @n.xgate16.xn.nsg13_hv_nmos[gds] @n.xgate16.xp.nsg13_hv_pmos[gds]
-+ @n.xstring.xunit0.nr1[ibody] @n.xstring.xunit1.nr1[ibody] @n.xstring.xunit2.nr1[ibody] @n.xstring.xunit3.nr1[ibody]
-+ @n.xstring.xunit4.nr1[ibody] @n.xstring.xunit5.nr1[ibody] @n.xstring.xunit6.nr1[ibody] @n.xstring.xunit7.nr1[ibody]
-+ @n.xstring.xunit8.nr1[ibody] @n.xstring.xunit9.nr1[ibody] @n.xstring.xunit10.nr1[ibody] @n.xstring.xunit11.nr1[ibody]
-+ @n.xstring.xunit12.nr1[ibody] @n.xstring.xunit13.nr1[ibody] @n.xstring.xunit14.nr1[ibody] @n.xstring.xunit15.nr1[ibody]
-+ @n.xstring.xunit16.nr1[ibody] @n.xstring.xunit17.nr1[ibody] @n.xstring.xunit18.nr1[ibody] @n.xstring.xunit19.nr1[ibody]
-+ @n.xstring.xunit20.nr1[ibody] @n.xstring.xunit21.nr1[ibody] @n.xstring.xunit22.nr1[ibody] @n.xstring.xunit23.nr1[ibody]
-+ @n.xstring.xunit24.nr1[ibody] @n.xstring.xunit25.nr1[ibody] @n.xstring.xunit26.nr1[ibody] @n.xstring.xunit27.nr1[ibody]
-+ @n.xstring.xunit28.nr1[ibody] @n.xstring.xunit29.nr1[ibody] @n.xstring.xunit30.nr1[ibody] @n.xstring.xunit31.nr1[ibody]
-
 * Declare the search values before the first analysis, so they outlive each point
 let point = 0
 let last = 0
@@ -210,184 +192,53 @@ let down3 = 0
 let down4 = 0
 let ups = 0
 let downs = 0
-
-* Solve trial 16 at tap 16 from nothing, then stop the sweep after it
-stop after 1
-dc vstep 0 1000 1
-let point = 1
-let residual = (2 * ((v(ib) - v(ct)) ge 0) - 1) * (@n.xsense.xrun.xn.nsg13_hv_nmos[ids] + @n.xsense.xrun.xp.nsg13_hv_pmos[ids]) - @n.xsense.xsense1.nr1[ibody]
-let current = residual * 1e9
-let level = v(x)
-echo "model_core: point 0 search trim 16, residual $&current nA, X at $&level V"
-if residual gt 0
-  let code = 16
-end
-
-* Search the lower bits, then switch the centring leg on
-* A leg's steering and dump switches swing its stack by about 2 V, which one
-* sweep point does not solve. Each change turns the new legs on over @STEPS@
-* points and then the old ones off, whose stack jumps from the sum node to the
-* dump between 7/16 and 11/16 of the way, so that part takes steps of 1/64.
-foreach weight 8 4 2 1 0
-  if $weight gt 0
-    let trim_code = code + $weight
-  else
-    let trim_code = code
-    let centre = 1
-  end
-  let bit0 = floor(trim_code / 1) - 2 * floor(trim_code / 2)
-  let bit1 = floor(trim_code / 2) - 2 * floor(trim_code / 4)
-  let bit2 = floor(trim_code / 4) - 2 * floor(trim_code / 8)
-  let bit3 = floor(trim_code / 8) - 2 * floor(trim_code / 16)
-  let bit4 = floor(trim_code / 16) - 2 * floor(trim_code / 32)
-  let up0 = bit0 * (1 - now0)
-  let up1 = bit1 * (1 - now1)
-  let up2 = bit2 * (1 - now2)
-  let up3 = bit3 * (1 - now3)
-  let up4 = bit4 * (1 - now4)
-  let up_centre = centre * (1 - now_centre)
-  let down0 = now0 * (1 - bit0)
-  let down1 = now1 * (1 - bit1)
-  let down2 = now2 * (1 - bit2)
-  let down3 = now3 * (1 - bit3)
-  let down4 = now4 * (1 - bit4)
-  let ups = up0 + up1 + up2 + up3 + up4 + up_centre
-  let downs = down0 + down1 + down2 + down3 + down4
-
-  * Turn the new legs on
-  if ups gt 0
-    foreach fraction @FRACTIONS@
-      let level0 = now0 + up0 * $fraction
-      let level1 = now1 + up1 * $fraction
-      let level2 = now2 + up2 * $fraction
-      let level3 = now3 + up3 * $fraction
-      let level4 = now4 + up4 * $fraction
-      let level_centre = now_centre + up_centre * $fraction
-      alter vtrim0 dc = $&level0
-      alter vtrim1 dc = $&level1
-      alter vtrim2 dc = $&level2
-      alter vtrim3 dc = $&level3
-      alter vtrim4 dc = $&level4
-      alter vcentre dc = $&level_centre
-      let point = point + 1
-      stop after $&point
-      resume
-    end
-  end
-
-  * Turn the old legs off
-  if downs gt 0
-    foreach fraction @OFF_FRACTIONS@
-      let level0 = now0 + up0 - down0 * $fraction
-      let level1 = now1 + up1 - down1 * $fraction
-      let level2 = now2 + up2 - down2 * $fraction
-      let level3 = now3 + up3 - down3 * $fraction
-      let level4 = now4 + up4 - down4 * $fraction
-      alter vtrim0 dc = $&level0
-      alter vtrim1 dc = $&level1
-      alter vtrim2 dc = $&level2
-      alter vtrim3 dc = $&level3
-      alter vtrim4 dc = $&level4
-      let point = point + 1
-      stop after $&point
-      resume
-    end
-  end
-  let now0 = bit0
-  let now1 = bit1
-  let now2 = bit2
-  let now3 = bit3
-  let now4 = bit4
-  let now_centre = centre
-  let last = point - 1
-
-  * Keep the bit while the sink is below the source
-  if $weight gt 0
-    let residuals = (2 * ((v(ib) - v(ct)) ge 0) - 1) * (@n.xsense.xrun.xn.nsg13_hv_nmos[ids] + @n.xsense.xrun.xp.nsg13_hv_pmos[ids]) - @n.xsense.xsense1.nr1[ibody]
-    let residual = residuals[last]
-    let current = residual * 1e9
-    echo "model_core: point $&last search trim $&trim_code, residual $&current nA"
-    if residual gt 0
-      let code = trim_code
-    end
-  else
-    echo "trim_code = $&code"
-    echo "model_core: point $&last final trim $&code, tap 16, fine 0"
-  end
-end
-
-* Read each tap after calibration, turning the next tap on and then the last off
-* A move to a far tap swings IB by up to 1 V, and the sink cascode leaves
-* saturation near 0.3 V, so far moves take @TAP_STEPS@ points each way and near
-* ones @NEAR_STEPS@. After each coarse move the fine selection turns to the next
-* entry of fine_after.
-let fine = 0
-let target = 0
-let index = 0
-let level0 = 0
-let level31 = 0
-compose fine_after values @FINE_AFTER@
-set previous = 16
-foreach tap @TAPS@
-  if abs($tap - $previous) gt 1
-    set fractions = ( @TAP_FRACTIONS@ )
-  else
-    set fractions = ( @NEAR@ )
-  end
-  foreach fraction $fractions
-    alter vtap$tap dc = $fraction
-    let point = point + 1
-    stop after $&point
-    resume
-  end
-  foreach fraction $fractions
-    let level = 1 - $fraction
-    alter vtap$previous dc = $&level
-    let point = point + 1
-    stop after $&point
-    resume
-  end
-  set previous = $tap
-  let last = point - 1
-  echo "model_core: point $&last final trim $&code, tap $tap, fine $&fine"
-
-  * Turn the fine selection, the new switch on before the old one off
-  * With both off, the buffer input would float, which DC does not solve. With
-  * both on, about 2 uA flows from tap 31 to IB for a few points, and the level
-  * shifter's latch flips take about 2000 iterations each, so the taps are read
-  * in an order that turns the selection once.
-  let target = fine_after[index]
-  let index = index + 1
-  if target ne fine
-    foreach fraction @FINE_FRACTIONS@
-      let level0 = (fine eq 0) + (target eq 0) * $fraction
-      let level31 = (fine eq 31) + (target eq 31) * $fraction
-      alter vfine0 dc = $&level0
-      alter vfine31 dc = $&level31
-      let point = point + 1
-      stop after $&point
-      resume
-    end
-    foreach fraction @FINE_FRACTIONS@
-      let level0 = (target eq 0) + (fine eq 0) * (1 - $fraction)
-      let level31 = (target eq 31) + (fine eq 31) * (1 - $fraction)
-      alter vfine0 dc = $&level0
-      alter vfine31 dc = $&level31
-      let point = point + 1
-      stop after $&point
-      resume
-    end
-    let fine = target
-    let last = point - 1
-    echo "model_core: point $&last final trim $&code, tap $tap, fine $&fine"
-  end
-end
-
-* Write every point for the script
+let base = 0
+let global = 0
+let first_trim = -1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata core.txt v(vrefp) v(vrefn) v(ib) v(ct) v(top) v(x) v(vsw) @OUTPUT_NODES@
+
+* Run one pass for each fine tap of the reads, each a new sweep
+* A change of fine tap inside a sweep flips two level shifter latches, folds of
+* the DC solution that failed on some seeds. Each pass starts from trim code 16
+* at tap 16, a later one moves straight to the first pass's trim code, and the
+* circuit keeps its draw.
+foreach fine @PASSES@
+  if $fine eq 0
+    set taps = ( @TAPS0@ )
+  else
+    set taps = ( @TAPS31@ )
+  end
+
+  * Return the sources to the first operating point
+  if @OUTPUT_ON@
+    alter vbuffer_on dc = 0
+    let level0 = $fine eq 0
+    let level31 = $fine eq 31
+    alter vfine0 dc = $&level0
+    alter vfine31 dc = $&level31
+  end
+  alter vtrim0 dc = 0
+  alter vtrim1 dc = 0
+  alter vtrim2 dc = 0
+  alter vtrim3 dc = 0
+  alter vtrim4 dc = 1
+  alter vcentre dc = 0
+  @TAP_RESET@
+  let code = 0
+  let trim_code = 16
+  let centre = 0
+  let now0 = 0
+  let now1 = 0
+  let now2 = 0
+  let now3 = 0
+  let now4 = 1
+  let now_centre = 0
+  delete all
+
+  * Save what the model and the boundaries need, which delete all clears
+  save v(vrefp) v(vrefn) v(ib) v(ct) v(top) v(x) v(vsw) @OUTPUT_NODES@
 + v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(c16)
 + v(c17) v(c18) v(c19) v(c20) v(c21) v(c22) v(c23) v(c24) v(c25) v(c26) v(c27) v(c28) v(c29) v(c30) v(c31)
 + v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)
@@ -403,7 +254,190 @@ wrdata core.txt v(vrefp) v(vrefn) v(ib) v(ct) v(top) v(x) v(vsw) @OUTPUT_NODES@
 + @n.xstring.xunit20.nr1[ibody] @n.xstring.xunit21.nr1[ibody] @n.xstring.xunit22.nr1[ibody] @n.xstring.xunit23.nr1[ibody]
 + @n.xstring.xunit24.nr1[ibody] @n.xstring.xunit25.nr1[ibody] @n.xstring.xunit26.nr1[ibody] @n.xstring.xunit27.nr1[ibody]
 + @n.xstring.xunit28.nr1[ibody] @n.xstring.xunit29.nr1[ibody] @n.xstring.xunit30.nr1[ibody] @n.xstring.xunit31.nr1[ibody]
-echo "model_core: wrote $&point points"
+
+  * Solve trial 16 at tap 16 from nothing, then stop the sweep after it
+  stop after 1
+  dc vstep 0 1000 1
+  let point = 1
+  let residual = (2 * ((v(ib) - v(ct)) ge 0) - 1) * (@n.xsense.xrun.xn.nsg13_hv_nmos[ids] + @n.xsense.xrun.xp.nsg13_hv_pmos[ids]) - @n.xsense.xsense1.nr1[ibody]
+  let current = residual * 1e9
+  let level = v(x)
+  echo "model_core: point $&base search trim 16, residual $&current nA, X at $&level V"
+  if residual gt 0
+    let code = 16
+  end
+
+  * Ramp the buffer supply of model_match
+  * With the buffer powered from the start, the first operating point of some
+  * seeds failed after gmin and source stepping.
+  if @OUTPUT_ON@
+    foreach fraction @BUFFER_FRACTIONS@
+      alter vbuffer_on dc = $fraction
+      let point = point + 1
+      stop after $&point
+      resume
+    end
+  end
+
+  * Take the first pass's trim code in a later pass
+  if first_trim ge 0
+    let code = first_trim
+    set weights = ( 0 )
+  else
+    set weights = ( 8 4 2 1 0 )
+  end
+
+  * Search the lower bits, then switch the centring leg on
+  * A leg's steering and dump switches swing its stack by about 2 V, which one
+  * sweep point does not solve. Each change turns the new legs on over @STEPS@
+  * points and then the old ones off, whose stack jumps from the sum node to the
+  * dump between 7/16 and 11/16 of the way, so that part takes steps of 1/64.
+  foreach weight $weights
+    if $weight gt 0
+      let trim_code = code + $weight
+    else
+      let trim_code = code
+      let centre = 1
+    end
+    let bit0 = floor(trim_code / 1) - 2 * floor(trim_code / 2)
+    let bit1 = floor(trim_code / 2) - 2 * floor(trim_code / 4)
+    let bit2 = floor(trim_code / 4) - 2 * floor(trim_code / 8)
+    let bit3 = floor(trim_code / 8) - 2 * floor(trim_code / 16)
+    let bit4 = floor(trim_code / 16) - 2 * floor(trim_code / 32)
+    let up0 = bit0 * (1 - now0)
+    let up1 = bit1 * (1 - now1)
+    let up2 = bit2 * (1 - now2)
+    let up3 = bit3 * (1 - now3)
+    let up4 = bit4 * (1 - now4)
+    let up_centre = centre * (1 - now_centre)
+    let down0 = now0 * (1 - bit0)
+    let down1 = now1 * (1 - bit1)
+    let down2 = now2 * (1 - bit2)
+    let down3 = now3 * (1 - bit3)
+    let down4 = now4 * (1 - bit4)
+    let ups = up0 + up1 + up2 + up3 + up4 + up_centre
+    let downs = down0 + down1 + down2 + down3 + down4
+
+    * Turn the new legs on
+    if ups gt 0
+      foreach fraction @FRACTIONS@
+        let level0 = now0 + up0 * $fraction
+        let level1 = now1 + up1 * $fraction
+        let level2 = now2 + up2 * $fraction
+        let level3 = now3 + up3 * $fraction
+        let level4 = now4 + up4 * $fraction
+        let level_centre = now_centre + up_centre * $fraction
+        alter vtrim0 dc = $&level0
+        alter vtrim1 dc = $&level1
+        alter vtrim2 dc = $&level2
+        alter vtrim3 dc = $&level3
+        alter vtrim4 dc = $&level4
+        alter vcentre dc = $&level_centre
+        let point = point + 1
+        stop after $&point
+        resume
+      end
+    end
+
+    * Turn the old legs off
+    if downs gt 0
+      foreach fraction @OFF_FRACTIONS@
+        let level0 = now0 + up0 - down0 * $fraction
+        let level1 = now1 + up1 - down1 * $fraction
+        let level2 = now2 + up2 - down2 * $fraction
+        let level3 = now3 + up3 - down3 * $fraction
+        let level4 = now4 + up4 - down4 * $fraction
+        alter vtrim0 dc = $&level0
+        alter vtrim1 dc = $&level1
+        alter vtrim2 dc = $&level2
+        alter vtrim3 dc = $&level3
+        alter vtrim4 dc = $&level4
+        let point = point + 1
+        stop after $&point
+        resume
+      end
+    end
+    let now0 = bit0
+    let now1 = bit1
+    let now2 = bit2
+    let now3 = bit3
+    let now4 = bit4
+    let now_centre = centre
+    let last = point - 1
+
+    * Keep the bit while the sink is below the source
+    if $weight gt 0
+      let residuals = (2 * ((v(ib) - v(ct)) ge 0) - 1) * (@n.xsense.xrun.xn.nsg13_hv_nmos[ids] + @n.xsense.xrun.xp.nsg13_hv_pmos[ids]) - @n.xsense.xsense1.nr1[ibody]
+      let residual = residuals[last]
+      let current = residual * 1e9
+      let global = base + last
+      echo "model_core: point $&global search trim $&trim_code, residual $&current nA"
+      if residual gt 0
+        let code = trim_code
+      end
+    else
+      if $fine eq 0
+        echo "trim_code = $&code"
+      end
+      let global = base + last
+      echo "model_core: point $&global final trim $&code, tap 16, fine $fine"
+    end
+  end
+
+  * Read each tap after calibration, turning the next tap on and then the last off
+  * A move to a far tap swings IB by up to 1 V, and the sink cascode leaves
+  * saturation near 0.3 V, so far moves take @TAP_STEPS@ points each way and near
+  * ones @NEAR_STEPS@.
+  set previous = 16
+  foreach tap $taps
+    if abs($tap - $previous) gt 1
+      set fractions = ( @TAP_FRACTIONS@ )
+    else
+      set fractions = ( @NEAR@ )
+    end
+    foreach fraction $fractions
+      alter vtap$tap dc = $fraction
+      let point = point + 1
+      stop after $&point
+      resume
+    end
+    foreach fraction $fractions
+      let level = 1 - $fraction
+      alter vtap$previous dc = $&level
+      let point = point + 1
+      stop after $&point
+      resume
+    end
+    set previous = $tap
+    let global = base + point - 1
+    echo "model_core: point $&global final trim $&code, tap $tap, fine $fine"
+  end
+
+  * Write the pass's points for the script
+  wrdata core_fine$fine v(vrefp) v(vrefn) v(ib) v(ct) v(top) v(x) v(vsw) @OUTPUT_NODES@
+  + v(c1) v(c2) v(c3) v(c4) v(c5) v(c6) v(c7) v(c8) v(c9) v(c10) v(c11) v(c12) v(c13) v(c14) v(c15) v(c16)
+  + v(c17) v(c18) v(c19) v(c20) v(c21) v(c22) v(c23) v(c24) v(c25) v(c26) v(c27) v(c28) v(c29) v(c30) v(c31)
+  + v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13) v(t14) v(t15) v(t16)
+  + v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26) v(t27) v(t28) v(t29) v(t30) v(t31)
+  + @n.xsense.xrun.xn.nsg13_hv_nmos[ids] @n.xsense.xrun.xp.nsg13_hv_pmos[ids] @n.xsense.xsense1.nr1[ibody]
+  + @n.xsense.xrun.xn.nsg13_hv_nmos[gds] @n.xsense.xrun.xp.nsg13_hv_pmos[gds]
+  + @n.xgate16.xn.nsg13_hv_nmos[gds] @n.xgate16.xp.nsg13_hv_pmos[gds]
+  + @n.xstring.xunit0.nr1[ibody] @n.xstring.xunit1.nr1[ibody] @n.xstring.xunit2.nr1[ibody] @n.xstring.xunit3.nr1[ibody]
+  + @n.xstring.xunit4.nr1[ibody] @n.xstring.xunit5.nr1[ibody] @n.xstring.xunit6.nr1[ibody] @n.xstring.xunit7.nr1[ibody]
+  + @n.xstring.xunit8.nr1[ibody] @n.xstring.xunit9.nr1[ibody] @n.xstring.xunit10.nr1[ibody] @n.xstring.xunit11.nr1[ibody]
+  + @n.xstring.xunit12.nr1[ibody] @n.xstring.xunit13.nr1[ibody] @n.xstring.xunit14.nr1[ibody] @n.xstring.xunit15.nr1[ibody]
+  + @n.xstring.xunit16.nr1[ibody] @n.xstring.xunit17.nr1[ibody] @n.xstring.xunit18.nr1[ibody] @n.xstring.xunit19.nr1[ibody]
+  + @n.xstring.xunit20.nr1[ibody] @n.xstring.xunit21.nr1[ibody] @n.xstring.xunit22.nr1[ibody] @n.xstring.xunit23.nr1[ibody]
+  + @n.xstring.xunit24.nr1[ibody] @n.xstring.xunit25.nr1[ibody] @n.xstring.xunit26.nr1[ibody] @n.xstring.xunit27.nr1[ibody]
+  + @n.xstring.xunit28.nr1[ibody] @n.xstring.xunit29.nr1[ibody] @n.xstring.xunit30.nr1[ibody] @n.xstring.xunit31.nr1[ibody]
+
+  if first_trim lt 0
+    let first_trim = code
+  end
+  let base = base + point
+end
+
+echo "model_core: wrote $&base points"
 rusage totiter
 rusage time
 .endc

@@ -15,10 +15,15 @@ xshift_fine31 fine_in31 fine_on31 fine_off31 vdd_logic vsw 0 level_shifter
 xgate_fine31 t31 buffer_in fine_on31 fine_off31 vsw 0 tgate
 
 * Output buffer with the output load
-xbuffer vdd 0 buffer_in vout vout ib_buf buffer
+* Its supply follows VDD once the deck has ramped buffer_on to 1, after its
+* first point.
+vbuffer_on buffer_on 0 dc 0
+bbuffer vdd_buffer 0 v = v(vdd) * v(buffer_on)
+xbuffer vdd_buffer 0 buffer_in vout vout ib_buf buffer
 cload vout 0 10p
 rload vout 0 100k
 
 * Estimate wire loads
 xwire_buffer_in buffer_in 0 cparasitic c=20f
 xwire_vout vout 0 cparasitic c=30f
+

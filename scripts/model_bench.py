@@ -28,16 +28,16 @@ UNITS = 32
 BOUNDARIES = {"bottom": 1, "middle": 16, "top": 31}
 RESIDUAL_CODES = {"bottom": 0, "middle": 512, "top": 992}
 OFFSET_CODES = {"bottom": 0, "middle": 512, "top": 992}
-# Coarse taps read after calibration at tap 16, and the fine tap selected after each
-READS = {"inl": ((0, 31), (0, 0)),
-         "match": ((15, 1, 0, 31, 30, 23, 15, 7, 0), (0, 0, 0, 31, 31, 31, 31, 31, 31))}
+# Coarse taps read after calibration at tap 16, in one pass for each fine tap
+READS = {"inl": {0: (0, 31)}, "match": {0: (15, 1, 0, 31), 31: (31, 30, 23, 15, 7, 0)}}
+# Coarse taps whose select sources the core deck holds
+DECK_TAPS = (0, 1, 7, 15, 16, 23, 30, 31)
 # Codes where the model's INL is held against VOUT's, the end points left out
 INL_CODES = (31, 32, 255, 480, 511, 512, 767, 991, 992)
 # Sweep points of each move; fewer left points that fell back to gmin stepping
 LEG_STEPS = 16
 TAP_STEPS = 8
 NEAR_STEPS = 2
-FINE_STEPS = 4
 # The second state of vi_amp leaves X about 0.5 V below VREFP
 X_TOLERANCE = 0.02
 # IB at one coarse tap read twice, about 1 uV apart at reltol 1e-6
@@ -118,19 +118,15 @@ def read_table(path):
 
 def read_codes(mode):
     """Codes that the core deck reads after calibration, in order."""
-    taps, fines = READS[mode]
-    codes, fine = [512], 0
-    for tap, target in zip(taps, fines):
-        codes.append(UNITS * tap + fine)
-        if target != fine:
-            fine = target
-            codes.append(UNITS * tap + fine)
+    codes = []
+    for fine, taps in READS[mode].items():
+        codes += [UNITS * tap + fine for tap in (16,) + taps]
     return codes
 
 
-def read_points(lines, codes):
+def read_points(lines, codes, passes=1):
     """Sweep point of each search trial and of each code read after calibration."""
-    search, final, trim = [], {}, None
+    search, final, trims, trim = [], {}, set(), None
     for line in lines:
         match = POINT_LINE.search(line)
         if match:
@@ -141,12 +137,15 @@ def read_points(lines, codes):
                 raise BenchError(f"core deck line names no tap: {line.strip()}")
             else:
                 final[UNITS * int(match.group(4)) + int(match.group(5))] = point
+                trims.add(code)
         found = re.match(r"trim_code = ([0-9.e+-]+)\s*$", line)
         if found:
             trim = int(round(float(found.group(1))))
     missing = [code for code in codes if code not in final]
-    if trim is None or len(search) != 5 or missing:
+    if trim is None or len(search) != 4 + passes or missing:
         raise BenchError(f"core deck log lacks the trim code, a search trial or codes {missing}")
+    if trims != {trim}:
+        raise BenchError(f"the core deck's passes read codes at trim codes {sorted(trims)}, not at {trim} alone")
     return search, final, trim
 
 
@@ -192,6 +191,8 @@ def parameters(columns, final):
     # The 1 Mohm sense resistor across the run switch moves it by under 1%, left out
     tap_switch = 1.0 / sum(columns[name][middle] for name in TAP_SWITCH)
     run_switch = 1.0 / sum(columns[name][middle] for name in RUN_SWITCH)
+    if not 1e3 < tap_switch + run_switch < 1e5:
+        raise BenchError(f"the tap and run switches read {tap_switch + run_switch:.4g} ohm, an unsaved or off switch")
     values = {f"coarse_error{unit}": error for unit, error in enumerate(unit_errors(resistances))}
     values.update({f"interp_error{unit}": error for unit, error in enumerate(unit_errors(np.diff(interp)))})
     values["span_error"] = (interp[-1] - interp[0]) / step - 1.0
@@ -300,24 +301,35 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def core_deck(settings, mode):
+    """The core deck of one mode, with the output path and a pass at fine tap 31 in match."""
+    output = mode == "match"
+    reads = READS[mode]
+    resets = [f"alter vtap{tap} dc = {int(tap == 16)}" for tap in DECK_TAPS]
+    return render(BENCHES / "model_core.sp", {
+        "HEADER": settings["SIGNOFF_HEADER"], "NETLIST": settings["SIGNOFF_NETLIST"],
+        "OUTPUT": f".include {BENCHES / 'model_output.sp'}" if output else "* Output path left out",
+        "OUTPUT_NODES": "v(buffer_in) v(vout)" if output else "", "OUTPUT_ON": int(output),
+        "BUFFER_FRACTIONS": fractions(LEG_STEPS),
+        "FRACTIONS": fractions(LEG_STEPS), "OFF_FRACTIONS": off_fractions(),
+        "TAP_FRACTIONS": fractions(TAP_STEPS), "NEAR": fractions(NEAR_STEPS),
+        "STEPS": LEG_STEPS, "TAP_STEPS": TAP_STEPS, "NEAR_STEPS": NEAR_STEPS,
+        "PASSES": " ".join(str(fine) for fine in reads), "TAP_RESET": "\n  ".join(resets),
+        "TAPS0": " ".join(str(tap) for tap in reads[0]),
+        "TAPS31": " ".join(str(tap) for tap in reads.get(UNITS - 1, reads[0]))})
+
+
 def run_core(folder, settings, mode):
-    taps, fines = READS[mode]
     codes = read_codes(mode)
     output = mode == "match"
     where = " at VOUT" if output else ", without the output path"
-    report(f"core deck: DC trim search at tap 16, then codes {', '.join(str(code) for code in codes)}{where}")
-    text = render(BENCHES / "model_core.sp", {
-        "OUTPUT": f".include {BENCHES / 'model_output.sp'}" if output else "* Output path left out",
-        "OUTPUT_NODES": "v(buffer_in) v(vout)" if output else "",
-        "HEADER": settings["SIGNOFF_HEADER"], "NETLIST": settings["SIGNOFF_NETLIST"],
-        "FRACTIONS": fractions(LEG_STEPS), "OFF_FRACTIONS": off_fractions(),
-        "TAP_FRACTIONS": fractions(TAP_STEPS), "NEAR": fractions(NEAR_STEPS),
-        "FINE_FRACTIONS": fractions(FINE_STEPS), "STEPS": LEG_STEPS, "TAP_STEPS": TAP_STEPS,
-        "NEAR_STEPS": NEAR_STEPS, "TAPS": " ".join(str(tap) for tap in taps),
-        "FINE_AFTER": " ".join(str(fine) for fine in fines)})
+    report(f"core deck: DC trim search at tap 16, then codes {', '.join(str(code) for code in codes)}{where}, "
+           f"in one sweep for each fine tap")
+    text = core_deck(settings, mode)
     lines = run_ngspice(folder, "core", text)
-    search, final, trim = read_points(lines, codes)
-    columns = read_table(folder / "core.txt")
+    search, final, trim = read_points(lines, codes, len(READS[mode]))
+    tables = [read_table(folder / f"core_fine{fine}") for fine in READS[mode]]
+    columns = {name: np.concatenate([table[name] for table in tables]) for name in tables[0]}
     if len(columns["v(ib)"]) != max(final.values()) + 1:
         raise BenchError(f"core.txt holds {len(columns['v(ib)'])} points, the log {max(final.values()) + 1}")
     for point, code in search:
