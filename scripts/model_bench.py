@@ -331,7 +331,7 @@ def run_core(folder, settings, mode):
     tables = [read_table(folder / f"core_fine{fine}") for fine in READS[mode]]
     columns = {name: np.concatenate([table[name] for table in tables]) for name in tables[0]}
     if len(columns["v(ib)"]) != max(final.values()) + 1:
-        raise BenchError(f"core.txt holds {len(columns['v(ib)'])} points, the log {max(final.values()) + 1}")
+        raise BenchError(f"the core tables hold {len(columns['v(ib)'])} points, the log {max(final.values()) + 1}")
     for point, code in search:
         report(f"core deck: trial {code}, residual {residual(columns, point) * 1e9:.3f} nA")
     for code, point in sorted(final.items()):
