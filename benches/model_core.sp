@@ -12,9 +12,8 @@ Tintap model core deck
 * about 1 uV, where a unit of the string steps 31 mV.
 .option klu method=gear reltol=1e-6 rshunt=1e15
 
-* Supplies
+* Supply
 vdd vdd 0 {vdd}
-vlogic vdd_logic 0 {vdd_logic}
 
 * References through their source impedance
 vrefp_source vrefp_source 0 1.3
@@ -61,25 +60,20 @@ xlevel_run select_run run_on run_off vsw level
 * Tap selects for the taps that are read, with tap 16 on for the search
 vtap0 select_tap0 0 dc 0
 vtap1 select_tap1 0 dc 0
-vtap7 select_tap7 0 dc 0
 vtap15 select_tap15 0 dc 0
 vtap16 select_tap16 0 dc 1
-vtap23 select_tap23 0 dc 0
 vtap30 select_tap30 0 dc 0
 vtap31 select_tap31 0 dc 0
 xlevel_tap0 select_tap0 on0 off0 vsw level
 xlevel_tap1 select_tap1 on1 off1 vsw level
-xlevel_tap7 select_tap7 on7 off7 vsw level
 xlevel_tap15 select_tap15 on15 off15 vsw level
 xlevel_tap16 select_tap16 on16 off16 vsw level
-xlevel_tap23 select_tap23 on23 off23 vsw level
 xlevel_tap30 select_tap30 on30 off30 vsw level
 xlevel_tap31 select_tap31 on31 off31 vsw level
 
 * Hold every other tap switch off
 vidle select_idle 0 dc 0
 xlevel_idle select_idle idle_on idle_off vsw level
-
 
 * Bias and switch rail
 xbias vdd 0 ibias ib_vi ib_buf ib_rail ib_cmp ib_nm mirror_cascode bias
@@ -96,7 +90,7 @@ xgate3 c3 ct idle_on idle_off vsw 0 tgate
 xgate4 c4 ct idle_on idle_off vsw 0 tgate
 xgate5 c5 ct idle_on idle_off vsw 0 tgate
 xgate6 c6 ct idle_on idle_off vsw 0 tgate
-xgate7 c7 ct on7 off7 vsw 0 tgate
+xgate7 c7 ct @GATE7@ vsw 0 tgate
 xgate8 c8 ct idle_on idle_off vsw 0 tgate
 xgate9 c9 ct idle_on idle_off vsw 0 tgate
 xgate10 c10 ct idle_on idle_off vsw 0 tgate
@@ -112,7 +106,7 @@ xgate19 c19 ct idle_on idle_off vsw 0 tgate
 xgate20 c20 ct idle_on idle_off vsw 0 tgate
 xgate21 c21 ct idle_on idle_off vsw 0 tgate
 xgate22 c22 ct idle_on idle_off vsw 0 tgate
-xgate23 c23 ct on23 off23 vsw 0 tgate
+xgate23 c23 ct @GATE23@ vsw 0 tgate
 xgate24 c24 ct idle_on idle_off vsw 0 tgate
 xgate25 c25 ct idle_on idle_off vsw 0 tgate
 xgate26 c26 ct idle_on idle_off vsw 0 tgate
@@ -137,7 +131,6 @@ xinterp ib t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t18 t19 t2
 xsense ib ct run_on run_off vsw 0 cal_switch
 
 @OUTPUT@
-
 
 * Estimate wire loads
 xwire_ct ct 0 cparasitic c=20f

@@ -1,5 +1,14 @@
 * Tintap model output path
 
+* Logic supply of the level shifters
+vlogic vdd_logic 0 {vdd_logic}
+
+* Selects of coarse taps 7 and 23, whose codes 255 and 767 are read
+vtap7 select_tap7 0 dc 0
+vtap23 select_tap23 0 dc 0
+xlevel_tap7 select_tap7 on7 off7 vsw level
+xlevel_tap23 select_tap23 on23 off23 vsw level
+
 * Fine selects at the logic supply through 1 kohm, tap 0 on
 vfine0 select_fine0 0 dc 1
 vfine31 select_fine31 0 dc 0

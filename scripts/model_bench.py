@@ -30,8 +30,9 @@ RESIDUAL_CODES = {"bottom": 0, "middle": 512, "top": 992}
 OFFSET_CODES = {"bottom": 0, "middle": 512, "top": 992}
 # Coarse taps read after calibration at tap 16, in one pass for each fine tap
 READS = {"inl": {0: (0, 31)}, "match": {0: (15, 1, 0, 31), 31: (31, 30, 23, 15, 7, 0)}}
-# Coarse taps whose select sources the core deck holds
-DECK_TAPS = (0, 1, 7, 15, 16, 23, 30, 31)
+# Coarse taps whose select sources the core deck holds, and those that the output path adds
+DECK_TAPS = (0, 1, 15, 16, 30, 31)
+OUTPUT_TAPS = (7, 23)
 # Codes where the model's INL is held against VOUT's, the end points left out
 INL_CODES = (31, 32, 255, 480, 511, 512, 767, 991, 992)
 # Sweep points of each move; fewer left points that fell back to gmin stepping
@@ -305,7 +306,8 @@ def core_deck(settings, mode):
     """The core deck of one mode, with the output path and a pass at fine tap 31 in match."""
     output = mode == "match"
     reads = READS[mode]
-    resets = [f"alter vtap{tap} dc = {int(tap == 16)}" for tap in DECK_TAPS]
+    taps = DECK_TAPS + OUTPUT_TAPS if output else DECK_TAPS
+    resets = [f"alter vtap{tap} dc = {int(tap == 16)}" for tap in taps]
     return render(BENCHES / "model_core.sp", {
         "HEADER": settings["SIGNOFF_HEADER"], "NETLIST": settings["SIGNOFF_NETLIST"],
         "OUTPUT": f".include {BENCHES / 'model_output.sp'}" if output else "* Output path left out",
@@ -315,6 +317,8 @@ def core_deck(settings, mode):
         "TAP_FRACTIONS": fractions(TAP_STEPS), "NEAR": fractions(NEAR_STEPS),
         "STEPS": LEG_STEPS, "TAP_STEPS": TAP_STEPS, "NEAR_STEPS": NEAR_STEPS,
         "PASSES": " ".join(str(fine) for fine in reads), "TAP_RESET": "\n  ".join(resets),
+        "GATE7": "on7 off7" if output else "idle_on idle_off",
+        "GATE23": "on23 off23" if output else "idle_on idle_off",
         "TAPS0": " ".join(str(tap) for tap in reads[0]),
         "TAPS31": " ".join(str(tap) for tap in reads.get(UNITS - 1, reads[0]))})
 
