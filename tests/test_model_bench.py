@@ -310,6 +310,8 @@ def test_core_deck_carries_the_output_path_in_match_only():
     assert "foreach fine 0 31\n" in match and "foreach fine 0\n" in alone
     assert "set taps = ( 15 1 0 31 )\n" in match and "set taps = ( 31 30 23 15 7 0 )\n" in match
     assert "set taps = ( 0 31 )\n" in alone
+    assert "xgate7 c7 ct on7 off7 " in match and "xgate7 c7 ct idle_on idle_off " in alone
+    assert "alter vtap23 dc = 0" in match and "vtap23" not in alone
     assert "  if 1\n" in match and "  if 0\n" in alone and "  if 0\n" not in match
 
 
