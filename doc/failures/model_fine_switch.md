@@ -11,4 +11,4 @@ These were run with `signoff sim signoff/tintap.toml model_match --corner tt --s
 - `itl2=500` carried the change through on the fault's seed 2, but the leg moves of the trim search then iterated up to 500 times before gmin stepping, and a seed took 175 s.
 - A second sweep started from a new operating point at the calibrated trim code and tap 31 failed at that operating point on seed 1 and on the fault's nominal run.
 
-The buffer now starts unpowered, and its supply is ramped to VDD over 16 points after the first operating point. The deck runs one sweep for each fine tap, with the level shifters held, and each sweep starts from the first sweep's state (trim code 16 at tap 16). The first sweep searches the trim code, and the second moves straight to it. The script fails when IB differs by more than 10 uV between two reads of one coarse tap, so the two sweeps are checked to reach the same state. model_inl reads no VOUT, leaves the output path out of its core deck and takes the buffer offset from the buffer deck.
+The buffer now starts unpowered, and its supply is ramped to VDD over 16 points after the first operating point. The deck runs one sweep for each fine tap, with the level shifters held, and each sweep starts from the first sweep's state (trim code 16 at tap 16). The first sweep searches the trim code, and the second moves straight to it. The script fails when IB differs by more than 10 uV between two reads of one coarse tap, so the two sweeps are checked to reach the same state. The nominal run and the four seeds at tt then passed in 43 to 55 s of CPU each, and so did the five runs under coarse_unit_short (47 to 59 s), with the same figures as the runs that changed the fine tap inside the sweep. model_inl reads no VOUT, leaves the output path out of its core deck and takes the buffer offset from the buffer deck.
