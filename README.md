@@ -90,9 +90,11 @@ The plot shows VOUT and its end-point error at the sampled codes, from the dac b
 
 ## Model
 
-`model/tintap.va` is a continuous-time Verilog-A model of the macro with the ports VDD, VDD_LOGIC, VSS, VREFP, VREFN, CODE[9:0] and VOUT (an instance lists CODE[0] first, since OpenVAF expands a bus from index 0). VOUT is the selected coarse tap plus the interpolator tap over IB plus the untrimmed buffer offset, settling with one time constant. Its parameters are the 32 coarse and 32 interpolator unit errors, the span error of the replica ratio, the tap switch resistance, the residual current after calibration at the bottom, middle and top taps, the buffer offset and the time constant.
+`model/tintap.va` is a continuous-time Verilog-A model of the macro with the ports VDD, VDD_LOGIC, VSS, VREFP, VREFN, CODE[9:0] and VOUT (an instance lists CODE[0] first, since OpenVAF expands a bus from index 0). VOUT is the selected coarse tap plus the interpolator tap over IB plus the untrimmed buffer offset, settling with one time constant. Its parameters are the 32 coarse and 32 interpolator unit errors, the span error of the replica ratio, the tap switch resistance, the residual current after calibration at the bottom, middle and top taps, the buffer offset at codes 0, 512 and 992 (linear in the code between them), and the time constant.
 
-The command benches model_inl and model_match (`scripts/model_bench.py`) take every parameter from simulations at the same corner and seed: one deck of the core, with the coarse string, the tap and run switches, the V-to-I converter and the extracted replica, interpolator and mirrors, solved as one DC sweep paused at each point so that the mismatch draw is kept through the trim search, the centring leg and the tap reads; and one deck of the buffer. model_inl then sweeps the model over all 1024 codes and prints the end-point INL, the smallest step and the boundary DNL of each seed. model_match prints the model's boundary DNL and its gap to the transistors' boundary DNL from the same core deck, so that the model is checked against one die seed by seed.
+The command benches model_inl and model_match (`scripts/model_bench.py`) take every parameter from simulations at the same corner and seed. The core deck holds the coarse string, the tap and run switches, the V-to-I converter and the extracted replica, interpolator and mirrors. It is solved as a DC sweep paused at each point, so that the mismatch draw is kept through the trim search, the centring leg and the tap reads. A deck of the buffer gives the time constant from a 10 mV step. model_inl takes the buffer offset from a DC sweep of that deck's input, sweeps the model over all 1024 codes and prints the end-point INL, the smallest step and the boundary DNL of each seed.
+
+model_match compares the model with the output that you see. Its core deck also holds the fine switches of taps 0 and 31 with their level shifters on the switch rail, and the buffer with 10 pF and 100 kohm at VOUT, and the model's buffer offset comes from that deck, so the parameters and VOUT describe one die. The deck runs one sweep for each fine tap, because a change of fine tap inside a sweep does not solve reliably in DC, and reads VOUT at codes 0, 31, 32, 255, 480, 511, 512, 543, 767, 991, 992 and 1023. It prints the gap between the model's boundary DNL and that of VOUT at codes 31/32, 511/512 and 991/992 (model_agreement and model_seed_agreement), and the gap between the model's end-point INL and that of VOUT at codes 31, 32, 255, 480, 511, 512, 767, 991 and 992 (model_inl_agreement, within ±0.05 LSB, half the smallest term of the INL budget). These gaps therefore include the fine switches and the buffer's offset as it moves with its input, which the model follows linearly between its three codes. A sweep of the buffer alone, outside CI, puts that offset's bow from a straight line at 0.008 to 0.010 LSB over the three corners.
 
 ## Logic
 
