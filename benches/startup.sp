@@ -50,15 +50,18 @@ xshift_trim2 0 trim_on2 trim_off2 vdd_logic vsw 0 level_shifter
 xshift_trim3 0 trim_on3 trim_off3 vdd_logic vsw 0 level_shifter
 xshift_trim4 vdd_logic trim_on4 trim_off4 vdd_logic vsw 0 level_shifter
 xshift_centre 0 centre_on centre_off vdd_logic vsw 0 level_shifter
-* The dump port is on VSW here, not on the core's dump follower: an idle
-* leg's drain reaches nothing that this deck measures.
-xnmirror 0 o2 t0 trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 centre_on trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 centre_off vsw ib_nm nmirror
+xnmirror 0 o2 t0 trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 centre_on trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 centre_off dump ib_nm nmirror
+xdump_follower vdd ib_nm dump 0 sg13_hv_nmos w=5u l=2u  ; the core's dump follower
+xwire_dump dump 0 cparasitic c=10f
+
+* Charge the sink gate as the core does
+xstart vsw 0 o2 ib_nm sink_start
 
 * Use KLU, since each resistor body of the extracted replica is a floating net
 .option method=gear reltol=1e-4 klu
 .control
 set num_threads=1
-save i(vmeter1) v(x) v(vdd) v(xvi.gate) v(d0) v(vsw)
+save i(vmeter1) i(vmeter2) v(x) v(vdd) v(xvi.gate) v(d0) v(vsw)
 
 * Run the ramp from an unpowered state
 * The operating point with VREFP and IBIAS present at VDD = 0 did not converge at
@@ -95,5 +98,27 @@ if settle < 0
   let settle = 0
 end
 echo "settle_us = $&settle"
+
+* Take the final net tap current
+* vmeter2 carries the source minus the sink into the coarse tap at trim 16.
+meas tran net_final avg i(vmeter2) from=89u to=90u
+meas tran net_early avg i(vmeter2) from=79u to=80u
+let net_drift = abs(net_early - net_final)
+echo "progress: final net tap current $&net_final A, drift over the last 10 us $&net_drift A"
+
+* Void the run while the sink drifts
+if net_drift > 0.1e-9
+  meas tran sink_still_drifting when v(vdd)=1e3
+end
+
+* Find the last exit from the 0.5 nA band
+* The time counts from the start of the VDD ramp. The first sense phase opens
+* 17 us after the earliest RESET_N release (see the row sink_settle).
+let sink_band = abs(i(vmeter2) - net_final) - 0.5e-9
+meas tran sink_leave_time when sink_band=0 cross=last
+meas tran net_deadline find i(vmeter2) at=74.5u
+let sink_settle = sink_leave_time*1e6
+echo "progress: net tap current $&net_deadline A at 74.5 us"
+echo "sink_settle_us = $&sink_settle"
 .endc
 .end

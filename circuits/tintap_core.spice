@@ -31,6 +31,9 @@ xreplica x vrefn vss replica
 xsource vdd follower top sink_in mirror_cascode vss pmirror
 xsink vss sink_in ib trim_on0 trim_on1 trim_on2 trim_on3 trim_on4 centre_on trim_off0 trim_off1 trim_off2 trim_off3 trim_off4 centre_off dump ib_nm nmirror
 
+* Charge the sink gate at start-up
+xstart vsw vss sink_in ib_nm sink_start
+
 * Hold the dump node at the summing node
 * An idle leg's drain then sits within about 20 mV of its level when switched
 * in, so a leg steered to the sink has no swing to couple into the mirror gate.
