@@ -52,7 +52,7 @@ netlists:
 	python3 scripts/generate_netlists.py
 
 # Run the whole circuit at the typical corner and plot its transfer curve
-dac: venv rtl model
+dac: venv rtl layout model
 	signoff sim signoff/tintap.toml dac --corner tt
 	python3 scripts/plot_transfer.py $(DAC_RUN)/transfer.csv doc/transfer.png
 	python3 scripts/plot_step.py $(DAC_RUN) doc/full_scale_step.png
@@ -77,12 +77,18 @@ seeds: venv rtl layout model
 	signoff sim signoff/tintap.toml model_inl --corner tt,slow_cold,fast_hot --samples 300 -j $(JOBS) --out build/seeds/model_inl
 
 # Estimate the output noise at tt from .noise at a static operating point, outside CI
-noise: model
+noise: venv layout model
 	signoff sim extra/tintap_extra.toml noise --corner tt --schematic --out build/noise
 
 # Plot INL and DNL of the model over the 30 seeds of a run at tt
-MODEL_RUN ?= build/signoff/tintap/spec/model_inl
-linearity: venv
+# Without MODEL_RUN the model bench runs its 30 seeds at tt first.
+LINEARITY_RUN := build/linearity/spec/model_inl
+MODEL_RUN ?= $(LINEARITY_RUN)
+$(LINEARITY_RUN):
+	$(MAKE) venv rtl layout model
+	signoff sim signoff/tintap.toml model_inl --corner tt --samples 30 -j $(JOBS) --out build/linearity
+
+linearity: venv $(MODEL_RUN)
 	python3 scripts/gather_sweeps.py $(MODEL_RUN) tt build/linearity.csv
 	python3 scripts/plot_linearity.py --title "Model over 30 seeds at tt" build/linearity.csv doc/linearity.png
 

@@ -1,6 +1,11 @@
 V-to-I start-up
+* Delay the VDD ramp by reference_lead, for the reference-first run
+* VREFP, VREFN, IBIAS and VDD_LOGIC are present from the start.
+.param reference_lead = 0
+.csparam lead = {reference_lead}
+
 * Ramp the supply
-vdd vdd 0 pwl(0 0 10u {vdd})
+vdd vdd 0 pwl(0 0 10u {vdd}) td={reference_lead}
 vlogic vdd_logic 0 {vdd_logic}
 
 * Feed the references
@@ -66,11 +71,15 @@ save i(vmeter1) i(vmeter2) v(x) v(vdd) v(xvi.gate) v(d0) v(vsw)
 * Run the ramp from an unpowered state
 * The operating point with VREFP and IBIAS present at VDD = 0 did not converge at
 * slow_cold once the V-to-I input pair grew to 40/16, so every node starts at 0 V.
-tran 20n 90u 0 50n uic
+let stop = 90e-6 + lead
+tran 20n $&stop 0 50n uic
 echo "progress: transient done"
 
 * Report the rail
-meas tran rail_final avg v(vsw) from=89u to=90u
+let final_from = 89e-6 + lead
+let early_from = 79e-6 + lead
+let early_to = 80e-6 + lead
+meas tran rail_final avg v(vsw) from=$&final_from to=$&stop
 meas tran rail_peak max v(vsw)
 echo "progress: switch rail $&rail_final V at the end, peak $&rail_peak V"
 
@@ -80,8 +89,8 @@ let peak_vgs = vecmax(follower_vgs)
 echo "progress: follower gate-source peak $&peak_vgs V"
 
 * Take the final current
-meas tran final_current avg i(vmeter1) from=89u to=90u
-meas tran early_current avg i(vmeter1) from=79u to=80u
+meas tran final_current avg i(vmeter1) from=$&final_from to=$&stop
+meas tran early_current avg i(vmeter1) from=$&early_from to=$&early_to
 let drift = abs(early_current/final_current - 1)*100
 echo "progress: final current $&final_current A, drift over the last 10 us $&drift %"
 
@@ -93,7 +102,7 @@ end
 * Find the last exit from the band
 let band = abs(i(vmeter1)/final_current - 1) - 0.005
 meas tran leave_time when band=0 cross=last
-let settle = leave_time*1e6 - 10
+let settle = leave_time*1e6 - 10 - lead*1e6
 if settle < 0
   let settle = 0
 end
@@ -101,8 +110,8 @@ echo "settle_us = $&settle"
 
 * Take the final net tap current
 * vmeter2 carries the source minus the sink into the coarse tap at trim 16.
-meas tran net_final avg i(vmeter2) from=89u to=90u
-meas tran net_early avg i(vmeter2) from=79u to=80u
+meas tran net_final avg i(vmeter2) from=$&final_from to=$&stop
+meas tran net_early avg i(vmeter2) from=$&early_from to=$&early_to
 let net_drift = abs(net_early - net_final)
 echo "progress: final net tap current $&net_final A, drift over the last 10 us $&net_drift A"
 
@@ -116,8 +125,9 @@ end
 * 17 us after the earliest RESET_N release (see the row sink_settle).
 let sink_band = abs(i(vmeter2) - net_final) - 0.5e-9
 meas tran sink_leave_time when sink_band=0 cross=last
-meas tran net_deadline find i(vmeter2) at=74.5u
-let sink_settle = sink_leave_time*1e6
+let deadline = 74.5e-6 + lead
+meas tran net_deadline find i(vmeter2) at=$&deadline
+let sink_settle = (sink_leave_time - lead)*1e6
 echo "progress: net tap current $&net_deadline A at 74.5 us"
 echo "sink_settle_us = $&sink_settle"
 .endc
