@@ -22,7 +22,7 @@ Both parts scale with the time the gate reaches its level. Neither the cascode b
 
 ## Fix
 
-A new leaf block, `circuits/sink_start.spice`, sits on the sink gate in the core. A 2/8 um NMOS on the gate senses 1/32 of the sink current, a PMOS mirror copies eight times that onto a decision node, and two 1/32 um NMOS in series on the sink's cascode bias pull the node down with about 62 nA. While the sink carries less than about half of its final current, the node is low and a 0.5/10 um PMOS from VSW charges the gate with about 3 uA. Above that level the node sits at VSW and the boost passes about 1 pA at fast_hot. Before the V-to-I converter starts, the boost holds the sink near the half level, so the stacks' inner nodes are already near their level when P2's current arrives. The block draws about 80 nA from VSW and needs no logic signal.
+A new leaf block, `circuits/sink_start.spice`, sits on the sink gate in the core. A 2/8 um NMOS on the gate senses 1/32 of the sink current, a PMOS mirror copies eight times that onto a decision node, and two 1/32 um NMOS in series on the sink's cascode bias pull the node down with about 62 nA. While the sink carries less than about half of its final current, the node is low and a 0.5/10 um PMOS from VSW charges the gate with about 3 uA. Above that level the node sits at VSW and the boost passes about 1 pA at fast_hot. The boost stops at about half the sink's current whether or not the V-to-I converter has started, so it cannot hold the sink above P2's current. The block draws about 80 nA from VSW and needs no logic signal.
 
 | Attempt | Settled within 0.5 nA (slow_cold) | Run |
 |---|---|---|
@@ -31,6 +31,6 @@ A new leaf block, `circuits/sink_start.spice`, sits on the sink gate in the core
 | Sense device 2/8, 1/2 and 8/2 mirror, boost 0.5/10 (kept) | 54.4 us, overshoot 22 mV | probe_fix, r5 |
 | The same with a 1/10 boost | 51.8 us, overshoot 69 mV before the converter starts | probe_fix, r8 |
 
-The probe runs come from `signoff sim build/explore/explore.toml NAME --corner slow_cold --out build/explore/RUN`. The kept version settles at 47.8 us at fast_hot (run r6, the same as the startup bench below). What is left is the stacks' tail after the gate reaches its level, about 1.3 nA at its peak, decaying with a time constant of about 12 us.
+The probe runs come from `signoff sim build/explore/explore.toml NAME --corner slow_cold --out build/explore/RUN`. The kept version settles at 47.4 us at fast_hot (run r6). What is left is the stacks' tail after the gate reaches its level, about 1.3 nA at its peak, decaying with a time constant of about 12 us.
 
-The startup bench now prints sink_settle_us, the last exit of the net tap current from 0.5 nA around its final value, counted from the start of the VDD ramp. It reads 50.2 us at tt, 55.8 us at slow_cold and 47.8 us at fast_hot (`signoff sim signoff/tintap.toml startup --corner tt,slow_cold,fast_hot -j 2 --out build/startup_fix1`), against the first sense phase at 74.5 us after the earliest release that the datasheet allows. The residual bench at slow_cold over 20 seeds now has a mean of +0.22, +0.15 and +0.14 nA at taps 0, 16 and 31 (`signoff sim signoff/tintap.toml residual --corner slow_cold --samples 20 -j 3 --out build/residual_slow`).
+The startup bench now prints sink_settle_us, the last exit of the net tap current from 0.5 nA around its final value, counted from the start of the VDD ramp. It reads 50.2 us at tt, 55.8 us at slow_cold and 47.8 us at fast_hot (`signoff sim signoff/tintap.toml startup --corner tt,slow_cold,fast_hot -j 2 --out build/startup_fix1`), against 74.5 us, where the first sense phase opens at the earliest. VDD enters its range at 7.5 us at the earliest (3.6 V), RESET_N may be released 50 us later, and the 18th rising clock edge after the release, which opens the sense phase, comes 17 us after it when the release falls just ahead of an edge. The residual bench at slow_cold over 20 seeds now has a mean of +0.22, +0.15 and +0.14 nA at taps 0, 16 and 31 (`signoff sim signoff/tintap.toml residual --corner slow_cold --samples 20 -j 3 --out build/residual_slow`).
