@@ -22,7 +22,7 @@ Both parts scale with the time the gate reaches its level. Neither the cascode b
 
 ## Fix
 
-A new leaf block, `circuits/sink_start.spice`, sits on the sink gate in the core. A 2/8 um NMOS on the gate senses 1/32 of the sink current, a PMOS mirror copies eight times that onto a decision node, and two 1/32 um NMOS in series on the sink's cascode bias pull the node down with about 62 nA. While the sink carries less than about half of its final current, the node is low and a 0.5/10 um PMOS from VSW charges the gate with about 3 uA. Above that level the node sits at VSW and the boost passes about 1 pA at fast_hot. The boost stops at about half the sink's current whether or not the V-to-I converter has started, so it cannot hold the sink above P2's current. The block draws about 80 nA from VSW and needs no logic signal.
+A new leaf block, `circuits/sink_start.spice`, sits on the sink gate in the core. A 2/8 um NMOS on the gate senses 1/32 of the sink current, a PMOS mirror copies eight times that onto a decision node, and two 1/32 um NMOS in series on the sink's cascode bias pull the node down with about 62 nA. While the sink carries less than about half of its final current, the node is low and a 0.5/10 um PMOS from VSW charges the gate with about 3 uA. Above that level the node sits at VSW and the boost passes about 1 pA at fast_hot. The boost stops at about half the sink's final current, so once P2's current is there the sink settles on P2 alone. The block draws about 80 nA from VSW and needs no logic signal.
 
 | Attempt | Settled within 0.5 nA (slow_cold) | Run |
 |---|---|---|
