@@ -11,3 +11,7 @@ The first idle transient ran for more than 5 minutes of CPU at tt and was stoppe
 ## Top coarse switch
 
 The bench now carries one coarse switch on the top tap, fed from VREFP through 2 kohm and sharing the tap switch's common node. With VREFP present before VDD, its PMOS drain forward-biases its well on VSW, and VSW starts at 0.44 V instead of 0 V. That start leaves the idle comparator's bias node at 3.34 V instead of 3.12 V when the comparator is first enabled, so the enable PMOS sees 3.06 V from gate to drain at the edge at tt, against 2.89 V without the switch (scratch copies stress_enb and stress_enb_notop, runs enb1 and enb4, and stress_enb_base without the switch or the start-up block, run enb2). This is below the 3.3 V rating, and gate_stress now reads 3.060 V at tt and 3.039 V at fast_hot (`signoff sim signoff/tintap.toml stress --corner tt`, and the same at fast_hot).
+
+## VDD before VDD_LOGIC
+
+A scratch copy of the bench brought VDD_LOGIC up 2 us after the 10 us VDD ramp ended, and left it off through a 10 s idle at 3.6 V (`signoff sim build/explore/explore.toml stress_logic_late --corner tt --out build/explore/late1`). Each comparator tail keeper has its drain on VDD and its gate on VDD_LOGIC, so with VDD_LOGIC absent it sees the whole of VDD, 3.6 V, from gate to drain, and the comparator's bias node reached 3.23 V against the gain-stage tail while VDD_LOGIC was still coming up. Both are over the 3.3 V rating, so the design supports only a power-up in which VDD_LOGIC is present before VDD passes 3.3 V. The reference-first rows run that order, with VREFP, VREFN, IBIAS and VDD_LOGIC present 5 us before the VDD ramp, and the late_reference_residual row runs VREFP 40 us after the other inputs.
