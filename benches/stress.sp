@@ -32,9 +32,9 @@ creference vrefp 0 100p
 * switch rail
 xrail vdd 0 vrefp ib_rail vsw switch_rail
 * lump the rest of the product's rail load
-* The 64 other level shifters (37 fF each on VSW), 64 other tgates (3.5 fF)
-* and the core's 200 fF of wire: 2.79 pF.
-xrest vsw 0 cparasitic c=2.79p
+* The 63 other level shifters (37 fF each on VSW), 63 other tgates (3.5 fF)
+* and the core's 200 fF of wire: 2.75 pF.
+xrest vsw 0 cparasitic c=2.75p
 
 * tap switch toggled from logic
 vtoggle toggle 0 pulse(0 {vdd_logic} {0.5u+reference_lead} 5n 5n 1u 2u)
