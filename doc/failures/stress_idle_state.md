@@ -10,7 +10,7 @@ The first idle transient ran for more than 5 minutes of CPU at tt and was stoppe
 
 ## Top coarse switch
 
-The bench now carries one coarse switch on the top tap, fed from VREFP through 2 kohm and sharing the tap switch's common node. With VREFP present before VDD, its PMOS drain forward-biases its well on VSW, and VSW starts at 0.44 V instead of 0 V. That start leaves the idle comparator's bias node at 3.34 V instead of 3.12 V when the comparator is first enabled, so the enable PMOS sees 3.06 V from gate to drain at the edge at tt, against 2.89 V without the switch (scratch copies stress_enb and stress_enb_notop, runs enb1 and enb4, and stress_enb_base without the switch or the start-up block, run enb2). This is below the 3.3 V rating, and gate_stress now reads 3.060 V at tt and 3.039 V at fast_hot (`signoff sim signoff/tintap.toml stress --corner tt`, and the same at fast_hot).
+The bench now carries one coarse switch on the top tap, fed from VREFP through 2 kohm and sharing the tap switch's common node. With VREFP present before VDD, its PMOS drain forward-biases its well on VSW, and VSW starts at 0.44 V instead of 0 V. That start leaves the idle comparator's bias node at 3.34 V instead of 3.12 V when the comparator is first enabled, so the enable PMOS sees 3.06 V from gate to drain at the edge at tt, against 2.89 V without the switch (scratch copies stress_enb and stress_enb_notop, runs enb1 and enb4, and stress_enb_base without the switch or the start-up block, run enb2). This is below the 3.3 V rating. With the switch's share taken out of the lumped rail load, gate_stress reads 3.060 V at tt, 3.007 V at slow_cold and 3.039 V at fast_hot, and the reference-first case the same (`signoff sim signoff/tintap.toml stress --corner tt,slow_cold,fast_hot -j 2 --out build/stress_final`). The bench's ngspice analysis time is 69.8, 86.9 and 69.1 s at the three corners, against 54.8, 62.2 and 57.1 s before these cases, and the reference-first run at tt takes 64.6 s.
 
 ## VDD before VDD_LOGIC
 
