@@ -5,7 +5,9 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 DAC_RUN := build/signoff/tintap.sim.dac/spec/dac/tt
 
-.PHONY: all dac test pytest signoff rtl model netlists layout rules picture crossings finds seeds noise linearity venv clean
+BACKGROUND_RUN := build/signoff/tintap.sim.background/spec/background/tt
+
+.PHONY: all dac background test pytest signoff rtl model netlists layout rules picture crossings finds seeds noise linearity venv clean
 
 all: dac
 
@@ -57,6 +59,11 @@ dac: venv rtl layout model
 	python3 scripts/plot_transfer.py $(DAC_RUN)/transfer.csv doc/transfer.png
 	python3 scripts/plot_step.py $(DAC_RUN) doc/full_scale_step.png
 	python3 scripts/plot_calibration.py $(DAC_RUN) doc/calibration.png
+
+# Run the background recalibration at the typical corner and plot its search
+background: venv rtl layout model
+	signoff sim signoff/tintap.toml background --corner tt
+	python3 scripts/plot_background.py $(BACKGROUND_RUN) doc/background.png
 
 # Run each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ss_bcs_hot,ff_wcs_cold,sf_cold_high,fs_cold_low

@@ -260,6 +260,119 @@ CPU time.
        project row model_boundary_dnl (±0.5 LSB at tt) catches it.
      - The fault coarse_unit_short in CI.
 
+Review of the signed-off design
+-------------------------------
+
+The design that first ended in SIGNOFF PASS on both configurations (commit
+18403af) was read again with its CI report, its whole-circuit waveforms at
+each corner and runs at crossings beyond the three corners. Cases U1 to U8
+were shown and fixed in the landing that added background recalibration.
+"CI" means `signoff run` on both configurations in the CI run named in the
+section on CPU time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - U1
+     - The first calibration decision fell before the sink had settled.
+       P2's 0.5 uA slewed the sink gate (about 30 pF) from 15 to 52 us at
+       slow_cold, and the idle trim legs' series stacks then returned
+       their inner nodes' charge out of the gate, so the net tap current
+       at trim 16 left the 0.5 nA band only at 101.5 us, against a first
+       sense phase at 70.25 us in the dac and residual benches. The mean
+       residual at tap 16 over 20 seeds was -1.78 nA at slow_cold, -1.33
+       nA at tt and -0.31 nA at fast_hot, against 0.00 nA for a settled
+       DC search.
+     - Biases the residual by up to half a trim step and uses up the
+       stretch margin.
+     - A start-up block on the sink gate (sink_start) senses 1/32 of the
+       sink current and pushes about 3 uA into the gate from VSW while
+       the sink carries less than about half of its final current. Above
+       that it is off, passing 0.9 pA at fast_hot, and it needs no logic
+       signal. The startup bench now prints the net tap current's
+       settling (failure note "Sink unsettled at the first decision").
+     - sink_settle (startup, at most 74.5 us from the start of the VDD
+       ramp, every corner); residual at every corner with 20 seeds;
+       late_reference_residual at tt and slow_cold; make seeds.
+   * - U2
+     - model_agreement and model_seed_agreement took the model's
+       parameters and the transistor boundary DNL from the same node
+       voltages, so they checked arithmetic. Nothing between the
+       interpolator taps and VOUT was compared.
+     - A locked row rested on near-circular evidence.
+     - model_match's core deck holds the fine switches of taps 0 and 31
+       with their level shifters and the buffer with the product's load.
+       The transistor boundary DNL and INL are read at VOUT, and the
+       model carries the buffer offset at codes 0, 512 and 992, taken
+       from the same deck.
+     - model_agreement, model_seed_agreement and the project row
+       model_inl_agreement (model INL against VOUT's at nine codes, 4
+       seeds at tt, within 0.05 LSB).
+   * - U3
+     - The datasheet's text gave residual_stretch figures that its own
+       table of the same run contradicted, and spoke of a second DC
+       solution that the failure notes had closed.
+     - A document contradicted its own run.
+     - The datasheet tables list the stretch rows with their own limits,
+       typed out by the table script from the run, and the text carries
+       no figure of theirs.
+     - The datasheet against the CI run it names.
+   * - U4
+     - The README said that the interpolator continues the replica's
+       grid. The two are separate cells, and in the picture cell the
+       interpolator's active row sits about 300 um above the replica's
+       centroid.
+     - A matching claim that the drawing did not make.
+     - The README says what is drawn. The move of the interpolator to the
+       replica's centroid comes with the drawing of the remaining
+       matching-critical blocks.
+     - README wording; the drawn core with LVS.
+   * - U5
+     - The stress bench measured gate voltages over a 10 us ramp only, and
+       for only 4 us after the comparator was disabled.
+     - A power-up case with no rating check.
+     - The stress bench adds a 2 us ramp to 3.6 V and a 10 s idle after
+       the comparator is disabled, and covers the sink start-up block and
+       a top coarse switch (failure note "Stress bench idle state and
+       reference-first power-up").
+     - gate_stress at every corner.
+   * - U6
+     - The power-up order was not stated. With VREFP present and VDD low,
+       the coarse switches' wells forward-bias into VSW. With VDD_LOGIC
+       absent, each comparator tail keeper sees all of VDD from gate to
+       drain.
+     - An integration hazard that no bench showed, and a rating broken
+       when VDD comes up before VDD_LOGIC.
+     - The README and the datasheet state the supported order: VDD_LOGIC
+       present before VDD passes 3.3 V, the references and IBIAS before
+       or after VDD, and RESET_N released 50 us after the last input.
+     - gate_stress_reference_first, startup_reference_first and
+       sink_settle_reference_first at tt, with VREFP, VREFN, IBIAS and
+       VDD_LOGIC present 5 us before the VDD ramp.
+   * - U7
+     - buffer_loop drove the buffer through 100 ohm and 100 pF, not
+       through a fine switch from an interpolator tap.
+     - A bench that did not load the block as the product does.
+     - buffer_loop drives the buffer through eight coarse units (the
+       middle tap's 16 kohm), the coarse and run switches, the extracted
+       interpolator to t31 and fine switch 31 on the switch rail, with
+       the 31 idle fine switches on the buffer input.
+     - buffer_phase_margin and its two supply crossings.
+   * - U8
+     - `make dac` failed on a fresh clone, because its target did not
+       draw the layout that the configuration names.
+     - The README's first command did not run on a fresh machine.
+     - Every README command that simulates the drawn cells draws them
+       first.
+     - `make dac` on a fresh clone with an empty HOME, recorded in the
+       README.
+
 Crossings
 ---------
 

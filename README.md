@@ -146,6 +146,10 @@ RESET_N low sets the trim code to 16, closes the run switch, selects coarse tap 
 
 CAL_DONE rises 76 cycles after reset release. The 1/8-unit centring leg then switches on, which centres the residual within half a trim step, and the selects take the code on CODE. A new RESET_N low restarts the sequence at any time, and CODE is ignored until CAL_DONE rises.
 
+### Power-up order
+
+Bring VDD_LOGIC up before VDD passes 3.3 V, that is before VDD or together with it. Each comparator tail keeper has its gate on VDD_LOGIC and its drain on VDD, so with VDD_LOGIC absent it sees all of VDD from gate to drain, over the 3.3 V rating at 3.6 V. VREFP, VREFN and IBIAS may come before or after VDD. With VREFP first, the coarse switches' wells are forward-biased into VSW until VDD rises, which the reference-first rows show to be harmless. Hold RESET_N low until 50 us after the last of these inputs is within range. The sink start-up block needs no signal from you, and it is off once the sink carries half of its current.
+
 ### Background recalibration
 
 While CAL_DONE and IDLE are both high, the logic runs the start-up search again, one step at a time, on a shadow trim register. The sink carries a trial code only inside a frame, and the trim it carries outside frames changes only on the edge that ends a complete search, where the new trim and the centring leg are applied together. With IDLE held low the logic behaves exactly as without the mode.
@@ -189,7 +193,8 @@ Two commands do everything on a fresh machine, including the Python set-up:
 
 | Command | What it does |
 |---|---|
-| `make dac` | Runs the whole circuit with the logic at the typical corner and writes `doc/transfer.png` |
+| `make dac` | Draws the core, then runs the whole circuit with the logic at the typical corner and writes `doc/transfer.png`, `doc/full_scale_step.png` and `doc/calibration.png`. On a fresh clone with an empty HOME it took 5 min 35 s with the Python set-up (8 cores, commit de558a2) |
+| `make background` | Draws the core, then runs the background recalibration bench at the typical corner and writes `doc/background.png` |
 | `make layout` | Draws the core with Magic into `build/layout/`, one GDS for each drawn cell |
 | `make rules` | Measures LU.b and the wide-metal spacing rules on the drawn cells |
 | `make picture` | Writes `doc/core_layout.png` from the drawn cells |
