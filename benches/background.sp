@@ -9,11 +9,11 @@ Tintap background recalibration bench
 
 * Frame timing: IDLE rises half a cycle before a rising CLK edge
 * Calibration with no interpolator current ends at 81.25 us, and VREFP rises
-* after it. The sink's mirror gate then slews for about 40 us and its residual
-* tail takes about 50 us more to come within 0.5 nA, so the first frame starts
-* 90.75 us after VREFP starts to rise
+* after it. The residual then takes 47 to 55 us to come within 0.5 nA, with
+* the sink's start-up block holding the gate near its level, so the first
+* frame starts 60.75 us after VREFP starts to rise and senses 9 us later
 .param reference_start=82u
-.param frame_start=172.75u
+.param frame_start=142.75u
 .param frame_length=20u
 .param frame_gap=8u
 .param frame_pitch={frame_length+frame_gap}

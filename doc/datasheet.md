@@ -35,6 +35,7 @@ The analog core runs from VDD (2.7 to 3.6 V) with sg13_hv devices, and the contr
 | CLK | input | 1.2 V, 1 MHz | Logic and calibration clock |
 | RESET_N | input | 1.2 V | Asynchronous assert and synchronised release, starts calibration |
 | CODE[9:0] | input | 1.2 V | Output code, sampled on each rising CLK edge once calibrated |
+| IDLE | input | 1.2 V | High during your idle frames, when VOUT is not in use, for background recalibration. Sampled on each rising CLK edge, like CODE. Tie it low if you do not use the mode |
 | CAL_DONE | output | 1.2 V | Rises when calibration ends |
 | VOUT | output | 0.3 to 1.3 V | Buffered output into 10 pF in parallel with 100 kohm |
 
@@ -52,7 +53,9 @@ The plot shows the rising and the falling full-scale step into 10 pF and 100 koh
 
 ## Start-up and calibration
 
-Release RESET_N at least 50 us after VDD, VDD_LOGIC, VREFP, VREFN and IBIAS are all within range. The bias, the switch rail and the V-to-I converter need up to 12.5 us after the end of a 10 us VDD ramp (startup row below), and the calibration is only as good as the interpolator current it trims.
+Release RESET_N at least 50 us after VDD, VDD_LOGIC, VREFP, VREFN and IBIAS are all within range. The bias, the switch rail and the V-to-I converter settle within about 13 us after the end of a 10 us VDD ramp (startup row below). The sink's mirror gate carries about 30 pF, so a start-up block charges it from the switch rail while the sink carries less than half of its current, and the net current into the coarse tap is within 0.5 nA of its final value well before the first sense phase (sink_settle row below). The calibration is only as good as the currents it compares.
+
+Bring VDD_LOGIC up before VDD passes 3.3 V, that is before VDD or together with it, because each comparator tail keeper has its gate on VDD_LOGIC and its drain on VDD and would otherwise see all of VDD. VREFP, VREFN and IBIAS may come before or after VDD. With VREFP first, the coarse switches' wells are forward-biased into the switch rail until VDD rises, and the reference-first rows below show that no gate goes over its rating and that the start-up completes.
 
 RESET_N low sets the trim code to 16, closes the run switch, selects coarse tap 16 and interpolator tap 0, and holds CAL_DONE low. The assertion is asynchronous. The release passes through a two-stage synchroniser, after which the sequencer waits 14 cycles with the comparator biased and then runs five successive-approximation steps of 12 cycles each, from trim bit 4 down to bit 0.
 
@@ -79,6 +82,31 @@ CAL_DONE rises on the 76th rising CLK edge after the RESET_N release, that is 75
 ![Calibration at tt](calibration.png)
 
 The plot shows the trim code from the five trim bit voltages, the comparator output, the latch and run switch phases, and the sense voltage IB − CT against clock cycles from the RESET_N release. At tt the search goes 16, 24, 20, 18, 17 and ends at 16, and CAL_DONE rises 76.0 cycles after the release. It comes from `calibration.txt` and `dac.txt` of the same dac run at tt (CI run of commit 1880d9e), whole circuit as schematic with the extracted core, drawn by `scripts/plot_calibration.py RUN/spec/dac/tt doc/calibration.png`. The sense voltage axis is scaled to the sense phases, so the kicks of the switches are clipped.
+
+## Background recalibration
+
+The trim found at start-up holds over temperature and supply, but a start-up calibration that ran before the references or the bias were valid leaves the sink mistrimmed until the next reset. If your host has idle frames, when VOUT is not in use, you can drive IDLE high during them, and the logic then repeats the start-up search in the background without a reset. With IDLE held low the macro behaves exactly as described above.
+
+While CAL_DONE and IDLE are high, the logic runs the search on a shadow trim register, one step at a time, and puts each trial code on the sink only inside a frame. During a frame the selects hold coarse tap 16 and interpolator tap 0, and the centring leg is off while a trial code is applied, as in the start-up calibration, so both searches see the same conditions. IDLE is sampled on each rising CLK edge, like CODE, so drive it from the same clock with the same setup time.
+
+| Rising CLK edge of the frame | What happens |
+|---|---|
+| 1, the first that sees IDLE high | The trial code goes onto the sink, the centring leg turns off, the comparator is biased, and the selects go to coarse tap 16 and interpolator tap 0 |
+| 1 to 7 | The comparator bias and the sink settle, with the run switch closed |
+| 8 to 9 | Auto-zero, run switch closed |
+| 10 to 17 | Sense, run switch open |
+| 18 to 19 | Latch, run switch open |
+| 20 | Decision. The next step's trial bit is set and its auto-zero starts, or after bit 0 the new trim and the centring leg are applied on this edge and the comparator is unbiased |
+| 32, 44, 56, 68 | Decisions of the following steps, while IDLE stays high |
+| The first that sees IDLE low | The step in progress is dropped. The sink returns to the applied trim with the centring leg on, the comparator is unbiased, and the selects take CODE |
+
+A frame of 20 cycles makes one decision, so a whole search takes five such frames, and a frame of 68 cycles or more holds a whole search. A shorter frame makes no progress, and the next frame repeats the dropped step. A search that ends inside a frame leaves the rest of that frame idle, and the next frame starts a new search from trim code 16. If IDLE is already high when CAL_DONE rises, the frame counts from the next edge. The applied trim, which the sink carries outside frames, changes only on the edge that ends a complete search. A RESET_N low at any time restarts the start-up calibration. CODE is sampled on every edge during a frame and applied on the edge after IDLE falls.
+
+The background bench (`benches/background.sp`) runs the whole circuit with the logic in Icarus. It releases RESET_N 3.3 us after the supplies with VREFP held at VREFN, so the start-up calibration runs with no interpolator current and ends at trim 0. It raises VREFP at 82 us, and from 142.75 us it plays idle frames of 20 cycles, 8 cycles apart, with CODE at 1023. It prints the residual after the first complete background search, read from the run switch and sense resistor currents 10 to 11 us after the selects return to the code, the time from IDLE falling until VOUT is within 0.5 LSB of its code, and the trim before and after the search. Its rows are in the tables below (background_residual and background_settling).
+
+![Background search at tt](background.png)
+
+The plot shows the trim code on the sink, split into the applied trim (centring leg on) and the search's trial codes (centring leg off), with IDLE and the comparator bias, against clock cycles from the first idle frame. It is drawn by `scripts/plot_background.py RUN/spec/background/tt doc/background.png` (`make background` runs the bench at tt and draws it).
 
 ## Electrical characteristics
 
