@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import dac  # noqa: E402
 from dac import MeasurementError, crossings, settle_time, window_mean  # noqa: E402
 
 COLUMNS = ["time", "v(vout)", "v(idle)", "v(clk)", "v(cal_done)"] + \
@@ -21,22 +22,7 @@ REFERENCE_TOLERANCE = 0.5e-9  # an eighth of a trim step
 
 def load(path):
     """Read the background bench's wrdata file into a dict of columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path} is missing")
-    with path.open() as handle:
-        header = handle.readline().split()
-    if header != COLUMNS:
-        raise MeasurementError(f"{path} has columns {header}, expected {COLUMNS}")
-    try:
-        data = np.loadtxt(path, skiprows=1, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path} has an unreadable line: {error}") from error
-    if data.shape[1] != len(COLUMNS) or data.shape[0] < 10:
-        raise MeasurementError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns")
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
-        raise MeasurementError(f"{path} holds a non-finite value or time running back")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return dac.load(path, COLUMNS)
 
 
 def logic_threshold(columns):

@@ -18,24 +18,24 @@ class MeasurementError(Exception):
     pass
 
 
-def load(path):
+def load(path, names=COLUMNS):
     """Read a wrdata file with vector names into a dict of columns."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path} is missing")
     with path.open() as handle:
         header = handle.readline().split()
-    if header != COLUMNS:
-        raise MeasurementError(f"{path} has columns {header}, expected {COLUMNS}")
+    if header != names:
+        raise MeasurementError(f"{path} has columns {header}, expected {names}")
     try:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
     except ValueError as error:
         raise MeasurementError(f"{path} has an unreadable line: {error}") from error
-    if data.shape[1] != len(COLUMNS) or data.shape[0] < 10:
+    if data.shape[1] != len(names) or data.shape[0] < 10:
         raise MeasurementError(f"{path} holds {data.shape[0]} rows of {data.shape[1]} columns")
     if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
         raise MeasurementError(f"{path} holds a non-finite value or time running back")
-    return {name: data[:, index] for index, name in enumerate(COLUMNS)}
+    return {name: data[:, index] for index, name in enumerate(names)}
 
 
 def crossings(time, signal, threshold, rising=True):
