@@ -24,50 +24,57 @@ The analog core uses sg13_hv devices on VDD (2.7 to 3.6 V), and the control logi
 
 ## Results
 
-The figures below come from the CI run of commit 1880d9e on 2026-12-26 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores, 24 minutes and 162 core-minutes), which ran `signoff run` on both configurations and ended in SIGNOFF PASS for the whole circuit and for the drawn core, with the four planted faults caught. The interpolator, the replica and both mirrors are simulated as extracted from their layout (capacitance only) wherever a bench uses them, and every other block as its schematic with estimated wire loads. The Netlist column says which. Each row gives the worst value over its runs, with the range and the number of values beside it. The table is typed out by `scripts/results_table.py` from the run's `spec/values.csv`, which keeps one copy of a value that a run prints twice. seed_boundary_dnl therefore counts 179 values, because fast_hot sample 13 printed −0.000259 LSB at both the bottom and the middle boundary, and model_seed_agreement counts 11, because tt sample 4 printed a gap of 0.0002 LSB twice.
+The figures below come from the CI run of commit 12a2ce5 on 2026-12-26 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), which ran `signoff run` on both configurations and ended in SIGNOFF PASS for the whole circuit and for the drawn core, with the five planted faults caught. It took 33 minutes and 182 core-minutes, while the 200-seed residual run of `make seeds` shared the machine at a lower priority. The interpolator, the replica and both mirrors are simulated as extracted from their layout (capacitance only) wherever a bench uses them, and every other block as its schematic with estimated wire loads. The Netlist column says which. Each row gives the worst value over its runs, with the range and the number of values beside it. The table is typed out by `scripts/results_table.py` from the run's `spec/values.csv`, which keeps one copy of a value that a run prints twice.
 
-The residual rows and seed_boundary_dnl come from the residual bench, one mismatch seed a run: the whole circuit with the logic in Icarus, from a supply ramp through the complete calibration to the residual at coarse taps 0, 16 and 31, each read 9.75 us after its select changes, with the boundary steps formed from each seed's coarse taps and interpolator span. It powers up at reltol 1e-4 and trtol 1 and resumes at reltol 1e-3 and trtol 3 after 20 us, floors the charge tolerance at 1 pC outside power-up and the comparator decisions, and its clock is a sine, which the design review explains. The residual_stretch row is printed and gates nothing.
+The residual rows and seed_boundary_dnl come from the residual bench, one mismatch seed a run: the whole circuit with the logic in Icarus, from a supply ramp through the complete calibration to the residual at coarse taps 0, 16 and 31, each read 9.75 us after its select changes, with the boundary steps formed from each seed's coarse taps and interpolator span. It powers up at reltol 1e-4 and trtol 1 and resumes at reltol 1e-3 and trtol 3 after 20 us, floors the charge tolerance at 1 pC outside power-up and the comparator decisions, and its clock is a sine, which the design review explains. The sink start-up block settles the sink before the first decision, so the calibration is centred: the mean residual over the 20 seeds at tap 16 is +0.15 nA at tt, +0.15 nA at slow_cold and +0.11 nA at fast_hot, against −1.33, −1.78 and −0.31 nA before the block. The background rows come from the background bench (section Background recalibration of the datasheet). The stretch rows are printed and gate nothing.
 
 | Row | Worst | Range, count | Limit | Where the worst occurs | Netlist |
 |---|---|---|---|---|---|
-| function_typical | -0.0459 LSB | -0.0459 to 0.0172 LSB, 9 | ±1 LSB | tt | schematic with extracted core |
-| function | -0.0487 LSB | -0.0487 to 0.0203 LSB, 27 | ±1 LSB | fast_hot | schematic with extracted core |
-| residual | -3.329 nA | -3.329 to 2.669 nA, 180 | ±10 nA | slow_cold sample 14 | schematic with extracted core |
-| residual_stretch (stretch) | -3.329 nA | -3.329 to 2.669 nA, 180 | ±4 nA | slow_cold sample 14 | schematic with extracted core |
+| function_typical | -0.0457 LSB | -0.0457 to 0.017 LSB, 9 | ±1 LSB | tt | schematic with extracted core |
+| function | -0.0484 LSB | -0.0484 to 0.0203 LSB, 27 | ±1 LSB | fast_hot | schematic with extracted core |
+| residual | 2.653 nA | -2.625 to 2.653 nA, 180 | ±10 nA | slow_cold sample 4 | schematic with extracted core |
+| residual_stretch (stretch) | 2.653 nA | -2.625 to 2.653 nA, 180 | ±4 nA | slow_cold sample 4 | schematic with extracted core |
 | boundary_dnl_bottom | -0.0171 LSB | -0.0171 to -0.0055 LSB, 3 | ±0.5 LSB | fast_hot | schematic with extracted core |
-| boundary_dnl_middle | 0.0278 LSB | 0.0251 to 0.0278 LSB, 3 | ±0.5 LSB | fast_hot | schematic with extracted core |
-| boundary_dnl_top | 0.0234 LSB | 0.0187 to 0.0234 LSB, 3 | ±0.5 LSB | slow_cold | schematic with extracted core |
-| calibration | 77.72 cycles | 77.68 to 77.72 cycles, 3 | ≤ 100 cycles | tt | schematic with extracted core |
-| settling | 1.83 us | 1.245 to 1.83 us, 6 | ≤ 5 us | slow_cold | schematic with extracted core |
-| buffer_phase_margin | 70.92 deg | 70.92 to 81.13 deg, 9 | ≥ 55 deg | fast_hot | schematic |
+| boundary_dnl_middle | 0.0276 LSB | 0.0254 to 0.0276 LSB, 3 | ±0.5 LSB | fast_hot | schematic with extracted core |
+| boundary_dnl_top | 0.0235 LSB | 0.0187 to 0.0235 LSB, 3 | ±0.5 LSB | slow_cold | schematic with extracted core |
+| calibration | 77.69 cycles | 77.68 to 77.69 cycles, 3 | ≤ 100 cycles | tt | schematic with extracted core |
+| settling | 1.833 us | 1.2 to 1.833 us, 6 | ≤ 5 us | slow_cold | schematic with extracted core |
+| buffer_phase_margin | 67.84 deg | 67.84 to 78.68 deg, 9 | ≥ 55 deg | fast_hot | schematic |
 | vi_phase_margin | 66.55 deg | 66.55 to 69.51 deg, 3 | ≥ 55 deg | fast_hot | schematic with extracted core |
 | rail_phase_margin | 79.66 deg | 79.66 to 89.3 deg, 9 | ≥ 55 deg | tt | schematic |
-| startup | 12.54 us | 8.458 to 12.54 us, 3 | ≤ 50 us | slow_cold | schematic with extracted core |
-| supply_current | 38.95 uA | 38.95 to 38.95 uA, 1 | ≤ 80 uA | tt | schematic with extracted core |
-| inl | 0.2709 LSB | -0.2457 to 0.2709 LSB, 90 | ±1 LSB | slow_cold sample 29 | model, parameters from the extracted core |
+| startup | 12.7 us | 8.626 to 12.7 us, 3 | ≤ 50 us | slow_cold | schematic with extracted core |
+| supply_current | 39.02 uA | 39.02 to 39.02 uA, 1 | ≤ 80 uA | tt | schematic with extracted core |
+| inl | 0.2717 LSB | -0.2412 to 0.2717 LSB, 90 | ±1 LSB | slow_cold sample 29 | model, parameters from the extracted core |
 | monotonic | 0.876 LSB | 0.876 to 0.9936 LSB, 90 | ≥ 0 LSB | slow_cold sample 9 | model, parameters from the extracted core |
-| inl_stretch (stretch) | 0.2709 LSB | -0.2457 to 0.2709 LSB, 90 | ±0.5 LSB | slow_cold sample 29 | model, parameters from the extracted core |
-| model_agreement | -0.00039 LSB | -0.00039 to -1e-05 LSB, 3 | ±0.2 LSB | tt | model against the extracted core |
-| logic_bench | 0  | 0 to 0 , 1 | ≤ 0  | tt | RTL in Icarus |
-| logic_checks | 2.837e+04  | 2.837e+04 to 2.837e+04 , 1 | ≥ 32  | tt | RTL in Icarus |
-| logic_reset | 0  | 0 to 0 , 1 | ≤ 0  | tt | RTL in Icarus |
+| inl_stretch (stretch) | 0.2717 LSB | -0.2412 to 0.2717 LSB, 90 | ±0.5 LSB | slow_cold sample 29 | model, parameters from the extracted core |
+| model_agreement | -0.00035 LSB | -0.00035 to 8e-05 LSB, 3 | ±0.2 LSB | tt | model against VOUT, extracted core |
+| logic_bench | 0 | 0 to 0 , 1 | ≤ 0 | tt | RTL in Icarus |
+| logic_checks | 7.422e+04 | 7.422e+04 to 7.422e+04 , 1 | ≥ 32 | tt | RTL in Icarus |
+| logic_reset | 0 | 0 to 0 , 1 | ≤ 0 | tt | RTL in Icarus |
 | flow_setup_slack | 499.6 ns | 499.6 to 499.9 ns, 2 | ≥ 0 ns | tt | routed logic |
-| flow_hold_slack | 0.1252 ns | 0.1252 to 0.3739 ns, 2 | ≥ 0 ns | tt | routed logic |
-| flow_violations | 0  | 0 to 0 , 1 | ≤ 0  | tt | routed logic |
-| gate_stress | 3.04 V | 2.147 to 3.04 V, 18 | ≤ 3.3 V | fast_hot | schematic with extracted core |
-| seed_boundary_dnl | 0.1194 LSB | -0.07719 to 0.1194 LSB, 179 | ±0.5 LSB | slow_cold sample 14 | schematic with extracted core |
-| late_reference_residual | -2.079 nA | -2.079 to -1.907 nA, 3 | ±10 nA | tt reference_delay=40u | schematic with extracted core |
-| residual_hot_low_supply | -2.441 nA | -2.441 to -1.762 nA, 3 | ±10 nA | fast_hot vdd=2.7 | schematic with extracted core |
-| residual_cold_high_supply | -1.871 nA | -1.871 to -1.801 nA, 3 | ±10 nA | slow_cold vdd=3.6 | schematic with extracted core |
+| flow_hold_slack | 0.1327 ns | 0.1327 to 0.3956 ns, 2 | ≥ 0 ns | tt | routed logic |
+| flow_violations | 0 | 0 to 0 , 1 | ≤ 0 | tt | routed logic |
+| sink_settle | 55.78 us | 47.81 to 55.78 us, 3 | ≤ 74.5 us | slow_cold | schematic with extracted core |
+| gate_stress_reference_first | 3.06 V | 2.165 to 3.06 V, 7 | ≤ 3.3 V | tt reference_lead=5u | schematic with extracted core |
+| startup_reference_first | 11.92 us | 11.92 to 11.92 us, 1 | ≤ 50 us | tt reference_lead=5u | schematic with extracted core |
+| sink_settle_reference_first | 50.51 us | 50.51 to 50.51 us, 1 | ≤ 74.5 us | tt reference_lead=5u | schematic with extracted core |
+| gate_stress | 3.06 V | 2.162 to 3.06 V, 21 | ≤ 3.3 V | tt | schematic with extracted core |
+| seed_boundary_dnl | 0.1353 LSB | -0.07013 to 0.1353 LSB, 180 | ±0.5 LSB | slow_cold sample 14 | schematic with extracted core |
+| background_residual | -2.324 nA | -2.324 to -1.911 nA, 3 | ±10 nA | fast_hot | schematic with extracted core |
+| background_settling | 1.804 us | 1.76 to 1.804 us, 3 | ≤ 5 us | fast_hot | schematic with extracted core |
+| late_reference_residual | -1.872 nA | -1.872 to 1.871 nA, 6 | ±10 nA | slow_cold reference_delay=40u | schematic with extracted core |
+| residual_hot_low_supply | -2.442 nA | -2.442 to -1.763 nA, 3 | ±10 nA | fast_hot vdd=2.7 | schematic with extracted core |
+| residual_cold_high_supply | -1.874 nA | -1.874 to -1.817 nA, 3 | ±10 nA | slow_cold vdd=3.6 | schematic with extracted core |
 | vi_phase_margin_hot_low_supply | 66.6 deg | 66.6 to 66.6 deg, 1 | ≥ 55 deg | fast_hot vdd=2.7 | schematic with extracted core |
 | vi_phase_margin_cold_high_supply | 69.49 deg | 69.49 to 69.49 deg, 1 | ≥ 55 deg | slow_cold vdd=3.6 | schematic with extracted core |
-| buffer_phase_margin_hot_low_supply | 70.39 deg | 70.39 to 76.74 deg, 3 | ≥ 55 deg | fast_hot vdd=2.7 | schematic |
-| buffer_phase_margin_cold_high_supply | 75.29 deg | 75.29 to 81.48 deg, 3 | ≥ 55 deg | slow_cold vdd=3.6 | schematic |
-| startup_hot_low_supply | 10.3 us | 10.3 to 10.3 us, 1 | ≤ 50 us | fast_hot vdd=2.7 | schematic with extracted core |
-| startup_cold_high_supply | 11.98 us | 11.98 to 11.98 us, 1 | ≤ 50 us | slow_cold vdd=3.6 | schematic with extracted core |
-| flow_reset | 0  | 0 to 0 , 1 | ≤ 0  | tt | routed netlist with the kit cell models in Icarus |
-| model_seed_agreement | -0.00039 LSB | -0.00039 to 0.0002 LSB, 11 | ±0.03 LSB | tt sample 3 | model against the extracted core |
-| model_boundary_dnl | -0.00352 LSB | -0.00352 to 0.00332 LSB, 3 | ±0.5 LSB | tt | model, parameters from the extracted core |
+| buffer_phase_margin_hot_low_supply | 67.66 deg | 67.66 to 74.73 deg, 3 | ≥ 55 deg | fast_hot vdd=2.7 | schematic |
+| buffer_phase_margin_cold_high_supply | 71.51 deg | 71.51 to 78.73 deg, 3 | ≥ 55 deg | slow_cold vdd=3.6 | schematic |
+| startup_hot_low_supply | 10.46 us | 10.46 to 10.46 us, 1 | ≤ 50 us | fast_hot vdd=2.7 | schematic with extracted core |
+| startup_cold_high_supply | 12.15 us | 12.15 to 12.15 us, 1 | ≤ 50 us | slow_cold vdd=3.6 | schematic with extracted core |
+| flow_reset | 0 | 0 to 0 , 1 | ≤ 0 | tt | routed netlist with the kit cell models in Icarus |
+| model_seed_agreement | 0.0003 LSB | -0.00028 to 0.0003 LSB, 12 | ±0.03 LSB | tt sample 1 | model against VOUT, extracted core |
+| model_inl_agreement | 0.00787 LSB | -0.00784 to 0.00787 LSB, 35 | ±0.05 LSB | tt sample 1 | model against VOUT, extracted core |
+| model_boundary_dnl | -0.00409 LSB | -0.00409 to 0.00276 LSB, 3 | ±0.5 LSB | tt | model, parameters from the extracted core |
 
 The drawn core's configuration, in the same CI run, gave SIGNOFF PASS, with zero DRC errors and an LVS match for all four cells, the planted layout fault caught by lvs, and:
 
@@ -86,7 +93,7 @@ The plot shows the model's end-point INL and DNL over all 1024 codes for the 30 
 
 ![Transfer curve at sampled codes](doc/transfer.png)
 
-The plot shows VOUT and its end-point error at the sampled codes, from the dac bench at tt in the CI run of commit 1880d9e, with the extracted core.
+The plot shows VOUT and its end-point error at the sampled codes, from the dac bench at tt in the CI run of commit 12a2ce5, with the extracted core.
 
 ## Model
 
