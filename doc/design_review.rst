@@ -373,6 +373,28 @@ section on CPU time.
      - `make dac` on a fresh clone with an empty HOME, recorded in the
        README.
 
+In the CI run of commit 12a2ce5, sink_settle read 50.2 us at tt, 55.8 us
+at slow_cold and 47.8 us at fast_hot, against 74.5 us. The mean residual
+at tap 16 over the 20 seeds moved from -1.33, -1.78 and -0.31 nA (tt,
+slow_cold, fast_hot) before the fix to +0.15, +0.15 and +0.11 nA after it, and the residual row now reads -2.63 to 2.65 nA over 180
+values, inside the ±4 nA stretch. The tap 0 mean at fast_hot is +0.79 nA,
+0.68 nA above tap 16, as in the nominal fast_hot run. That is the sink's
+output-voltage dependence at the 0.3 V tap, which the error budget carries
+as its own 2 nA term, and not a start-up bias. late_reference_residual read
+1.87 nA at tt and -1.87 nA at slow_cold. model_agreement, model_seed_agreement
+and model_inl_agreement read -0.00035, within 0.0003 and within 0.0079 LSB
+at VOUT. buffer_phase_margin fell from 70.9 to 67.8 degrees with the
+product's drive. gate_stress read 3.060 V at most with the 2 us ramp, the
+idle state and the reference-first order. A fresh clone of commit de558a2
+ran `make dac` with an empty HOME in 5 min 35 s.
+
+The startup and stress benches were run again at the six crossings below
+on commit a2b3fee with the sink start-up block (`signoff sim
+extra/tintap_extra.toml startup stress --corner ... --samples 2 -j 5`).
+sink_settle read 49.9 to 54.3 us (54.6 us with the reference first),
+startup 7.6 to 14.0 us and gate_stress 2.16 to 3.12 V, the highest at
+fs_cold_low, against 3.02 V there before the 2 us ramp and the idle state.
+
 Crossings
 ---------
 
@@ -556,73 +578,74 @@ tt,slow_cold,fast_hot --samples 300 -j 5`.
 CPU time
 --------
 
-The CI run of commit 1880d9e on 2026-12-26, after the design items above,
-printed a wall time of 24 minutes and 162 core-minutes, with both
-configurations at SIGNOFF PASS. The table below is from the earlier run of
-commit e528a13 and was not taken again.
-
-The times below come from the CI run of commit e528a13 on 2026-12-25
-(`bash .ci/run` on a clean clone with an empty HOME, 8 cores), the first
-with the model, the logic bench and the flow. `.ci/run` printed a wall time
-of 26 minutes and 166 core-minutes of CPU, summed over every process that
-`make test` started, against the aims of 30 minutes and 200 core-minutes.
-The 200-seed residual run of `make seeds` shared the machine at the lowest
-priority, three processes at once, so each run's own time below, taken
-from its deck and log timestamps, counts its wall time rather than its CPU
-time and sums to 181 core-minutes; extraction, LVS, DRC, the layout and the
-unit tests take about a minute more.
+The CI run of commit 12a2ce5 on 2026-12-26 (`bash .ci/run` on a clean
+clone with an empty HOME, 8 cores), the first with the sink start-up
+block, the background bench and the model read at VOUT, ended in SIGNOFF
+PASS on both configurations with 154 unit tests passed. `.ci/run` printed a
+wall time of 33 minutes and 182 core-minutes of CPU, summed over every
+process that `make test` started, against the aims of 30 minutes and 200
+core-minutes. The 200-seed residual run of `make seeds` shared the machine,
+six processes at once at a lower priority, so the wall time is longer than
+CI's own. Each run's time below is taken from its folder's file times, so
+it counts wall time rather than CPU time under that load and sums to 218
+minutes, more than the CPU that `.ci/run` measured.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - Runs
-     - Core-minutes
+     - Minutes
      - Longest run
    * - residual
-     - 63
-     - 114.1
-     - 163 s
+     - 64
+     - 125.7
+     - 143 s
    * - model_inl
      - 90
-     - 31.1
-     - 32 s
+     - 30.8
+     - 33 s
+   * - background
+     - 3
+     - 20.5
+     - 432 s
    * - dac
      - 3
-     - 15.2
-     - 314 s
+     - 16.9
+     - 344 s
    * - stress
-     - 3
-     - 5.2
-     - 119 s
-   * - core (drawn core configuration)
-     - 3
-     - 4.0
-     - 99 s
-   * - startup
-     - 5
-     - 3.3
-     - 50 s
-   * - vi_loop
-     - 5
-     - 2.9
-     - 41 s
-   * - flow
-     - 1
-     - 2.7
-     - 165 s
+     - 4
+     - 7.4
+     - 137 s
    * - model_match
      - 5
-     - 1.8
-     - 24 s
-   * - the model fault
+     - 4.4
+     - 69 s
+   * - startup
+     - 6
+     - 3.4
+     - 36 s
+   * - core (drawn core configuration)
+     - 3
+     - 3.1
+     - 70 s
+   * - vi_loop
+     - 5
+     - 2.7
+     - 36 s
+   * - flow
      - 1
-     - 0.2
-     - 14 s
-   * - rail_loop, buffer_loop, logic, and the buffer and logic faults
-     - 13
-     - 0.1
-     - 4 s
+     - 2.2
+     - 134 s
+   * - buffer_loop, rail_loop and logic
+     - 9
+     - 1.0
+     - 24 s
+
+The five fault reruns took 67 s of the faults checks' time. The earlier CI
+run of commit 1880d9e, before these changes, printed 24 minutes and 162
+core-minutes on a machine of its own. The table of the run of commit
+e528a13 (26 minutes, 166 core-minutes) was not kept here.
 
 The CI run of commit e246aa1, the last before the model, logic and flow,
 took 20 minutes and 125 core-minutes against the then aim of 150, with the

@@ -49,7 +49,7 @@ A full-scale step settles to within 0.5 LSB in at most 1.83 us over the three co
 
 ![Full-scale steps at tt](full_scale_step.png)
 
-The plot shows the rising and the falling full-scale step into 10 pF and 100 kohm, from the dac bench at tt in the CI run of commit 1880d9e, whole circuit as schematic with the extracted core. `scripts/plot_step.py RUN/spec/dac/tt doc/full_scale_step.png` draws it from that run's `dac.txt`, and its settling times (1.80 us rising, 1.45 us falling) are the tt values of the table below.
+The plot shows the rising and the falling full-scale step into 10 pF and 100 kohm, from the dac bench at tt in the CI run of commit 12a2ce5, whole circuit as schematic with the extracted core. `scripts/plot_step.py RUN/spec/dac/tt doc/full_scale_step.png` draws it from that run's `dac.txt`, and its settling times (1.75 us rising, 1.41 us falling) are the tt values of the table below.
 
 ## Start-up and calibration
 
@@ -81,7 +81,7 @@ CAL_DONE rises on the 76th rising CLK edge after the RESET_N release, that is 75
 
 ![Calibration at tt](calibration.png)
 
-The plot shows the trim code from the five trim bit voltages, the comparator output, the latch and run switch phases, and the sense voltage IB − CT against clock cycles from the RESET_N release. At tt the search goes 16, 24, 20, 18, 17 and ends at 16, and CAL_DONE rises 76.0 cycles after the release. It comes from `calibration.txt` and `dac.txt` of the same dac run at tt (CI run of commit 1880d9e), whole circuit as schematic with the extracted core, drawn by `scripts/plot_calibration.py RUN/spec/dac/tt doc/calibration.png`. The sense voltage axis is scaled to the sense phases, so the kicks of the switches are clipped.
+The plot shows the trim code from the five trim bit voltages, the comparator output, the latch and run switch phases, and the sense voltage IB − CT against clock cycles from the RESET_N release. At tt the search goes 16, 24, 20, 18, 17 and ends at 16, and CAL_DONE rises 76.0 cycles after the release. It comes from `calibration.txt` and `dac.txt` of the same dac run at tt (CI run of commit 12a2ce5), whole circuit as schematic with the extracted core, drawn by `scripts/plot_calibration.py RUN/spec/dac/tt doc/calibration.png`. The sense voltage axis is scaled to the sense phases, so the kicks of the switches are clipped.
 
 ## Background recalibration
 
@@ -106,7 +106,7 @@ The background bench (`benches/background.sp`) runs the whole circuit with the l
 
 ![Background search at tt](background.png)
 
-The plot shows the trim code on the sink, split into the applied trim (centring leg on) and the search's trial codes (centring leg off), with IDLE and the comparator bias, against clock cycles from the first idle frame. It is drawn by `scripts/plot_background.py RUN/spec/background/tt doc/background.png` (`make background` runs the bench at tt and draws it).
+The plot shows the trim code on the sink, split into the applied trim (centring leg on) and the search's trial codes (centring leg off), with IDLE and the comparator bias, against clock cycles from the first idle frame. It comes from the background bench at tt in the CI run of commit 12a2ce5, drawn by `scripts/plot_background.py RUN/spec/background/tt doc/background.png` (`make background` runs the bench at tt and draws it). At tt, slow_cold and fast_hot the search went 16, 24, 20, 18, 17 and ended at 16, from trim 0 after the spoiled start-up.
 
 ## Electrical characteristics
 
@@ -118,65 +118,74 @@ The corners are those of the specification.
 | slow_cold | ss | 2.7 V | −40 C | wcs | 1.08 V |
 | fast_hot | ff | 3.6 V | 85 C | bcs | 1.32 V |
 
-The figures come from the CI run of commit 1880d9e on 2026-12-26 (`bash .ci/run` on a clean clone, `signoff run` on both configurations, SIGNOFF PASS on both). Each cell gives the worst value at that corner over its runs, with the number of values where there is more than one. Residual (at coarse taps 0, 16 and 31) and seed_boundary_dnl (at the three coarse boundaries) are over 20 mismatch seeds at each corner, inl and monotonic over 30 seeds of the model, model_seed_agreement over four seeds at tt (11 distinct values, since tt sample 4 printed a gap of 0.0002 LSB twice; seed_boundary_dnl has 59 at fast_hot for the same reason), and the other rows are nominal. The Netlist column says what was simulated. "Schematic with extracted core" means that the interpolator, the replica and both mirrors are extracted from their layout (capacitance only) and every other block is its schematic with estimated wire loads; the model rows take every parameter from such a core deck at the same corner and seed. The tables are typed out by `scripts/datasheet_table.py` from the run's `spec/values.csv` (`--run "CI 1880d9e" --drawn dac,residual,vi_loop,startup,stress`), with the Netlist column of the model, logic and flow rows written in by hand, since signoff records command benches as configured.
+The figures come from the CI run of commit 12a2ce5 on 2026-12-26 (`bash .ci/run` on a clean clone, `signoff run` on both configurations, SIGNOFF PASS on both). Each cell gives the worst value at that corner over its runs, with the number of values where there is more than one. Residual (at coarse taps 0, 16 and 31) and seed_boundary_dnl (at the three coarse boundaries) are over 20 mismatch seeds at each corner, inl and monotonic over 30 seeds of the model, model_seed_agreement and model_inl_agreement over the nominal run and four seeds at tt, and the other rows are nominal. A run that prints one value twice leaves one copy in the count. The Netlist column says what was simulated. "Schematic with extracted core" means that the interpolator, the replica and both mirrors are extracted from their layout (capacitance only) and every other block is its schematic with estimated wire loads; the model rows take every parameter from such a core deck at the same corner and seed. The tables are typed out by `scripts/datasheet_table.py` from the run's `spec/values.csv` (`--run "CI 12a2ce5" --drawn dac,residual,vi_loop,startup,stress,background`), with the Netlist column of the model, logic and flow rows written in by hand, since signoff records command benches as configured.
 
 | Row | tt | slow_cold | fast_hot | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|
-| function_typical | -0.0459 LSB, 9 values | – | – | ±1 LSB | schematic with extracted core | CI 1880d9e |
-| function | -0.0459 LSB, 9 values | -0.0458 LSB, 9 values | -0.0487 LSB, 9 values | ±1 LSB | schematic with extracted core | CI 1880d9e |
-| residual | -2.969 nA, 60 values | -3.329 nA, 60 values | -2.489 nA, 60 values | ±10 nA | schematic with extracted core | CI 1880d9e |
-| boundary_dnl_bottom | -0.0068 LSB | -0.0055 LSB | -0.0171 LSB | ±0.5 LSB | schematic with extracted core | CI 1880d9e |
-| boundary_dnl_middle | 0.0254 LSB | 0.0251 LSB | 0.0278 LSB | ±0.5 LSB | schematic with extracted core | CI 1880d9e |
-| boundary_dnl_top | 0.0232 LSB | 0.0234 LSB | 0.0187 LSB | ±0.5 LSB | schematic with extracted core | CI 1880d9e |
-| calibration | 77.72 cycles | 77.68 cycles | 77.71 cycles | ≤ 100 cycles | schematic with extracted core | CI 1880d9e |
-| settling | 1.803 us, 2 values | 1.83 us, 2 values | 1.703 us, 2 values | ≤ 5 us | schematic with extracted core | CI 1880d9e |
-| buffer_phase_margin | 73.09 deg, 3 values | 74.44 deg, 3 values | 70.92 deg, 3 values | ≥ 55 deg | schematic | CI 1880d9e |
-| vi_phase_margin | 68.22 deg | 69.51 deg | 66.55 deg | ≥ 55 deg | schematic with extracted core | CI 1880d9e |
-| rail_phase_margin | 79.66 deg, 3 values | 80 deg, 3 values | 80.54 deg, 3 values | ≥ 55 deg | schematic | CI 1880d9e |
-| startup | 10.9 us | 12.54 us | 8.458 us | ≤ 50 us | schematic with extracted core | CI 1880d9e |
-| supply_current | 38.95 uA | – | – | ≤ 80 uA | schematic with extracted core | CI 1880d9e |
-| inl | 0.2662 LSB, 30 values | 0.2709 LSB, 30 values | 0.2625 LSB, 30 values | ±1 LSB | model, parameters from the extracted core | CI 1880d9e |
-| monotonic | 0.8764 LSB, 30 values | 0.876 LSB, 30 values | 0.8761 LSB, 30 values | ≥ 0 LSB | model, parameters from the extracted core | CI 1880d9e |
-| model_agreement | -0.00039 LSB, 3 values | – | – | ±0.2 LSB | model against the extracted core | CI 1880d9e |
-| logic_bench | 0  | – | – | ≤ 0 | RTL in Icarus | CI 1880d9e |
-| logic_checks | 2.837e+04  | – | – | ≥ 32 | RTL in Icarus | CI 1880d9e |
-| logic_reset | 0  | – | – | ≤ 0 | RTL in Icarus | CI 1880d9e |
-| flow_setup_slack | 499.6 ns, 2 values | – | – | ≥ 0 ns | routed logic | CI 1880d9e |
-| flow_hold_slack | 0.1252 ns, 2 values | – | – | ≥ 0 ns | routed logic | CI 1880d9e |
-| flow_violations | 0  | – | – | ≤ 0 | routed logic | CI 1880d9e |
-| gate_stress | 3.026 V, 6 values | 2.993 V, 6 values | 3.04 V, 6 values | ≤ 3.3 V | schematic with extracted core | CI 1880d9e |
-| seed_boundary_dnl | 0.1192 LSB, 60 values | 0.1194 LSB, 60 values | 0.1155 LSB, 59 values | ±0.5 LSB | schematic with extracted core | CI 1880d9e |
-| flow_reset | 0  | – | – | ≤ 0 | routed netlist with the kit cell models in Icarus | CI 1880d9e |
-| model_seed_agreement | -0.00039 LSB, 11 values | – | – | ±0.03 LSB | model against the extracted core | CI 1880d9e |
-| model_boundary_dnl | -0.00352 LSB, 3 values | – | – | ±0.5 LSB | model, parameters from the extracted core | CI 1880d9e |
+| function_typical | -0.0457 LSB, 9 values | – | – | ±1 LSB | schematic with extracted core | CI 12a2ce5 |
+| function | -0.0457 LSB, 9 values | -0.0465 LSB, 9 values | -0.0484 LSB, 9 values | ±1 LSB | schematic with extracted core | CI 12a2ce5 |
+| residual | 1.863 nA, 60 values | 2.653 nA, 60 values | 2.428 nA, 60 values | ±10 nA | schematic with extracted core | CI 12a2ce5 |
+| residual_stretch (stretch) | 1.863 nA, 60 values | 2.653 nA, 60 values | 2.428 nA, 60 values | ±4 nA | schematic with extracted core | CI 12a2ce5 |
+| boundary_dnl_bottom | -0.0068 LSB | -0.0055 LSB | -0.0171 LSB | ±0.5 LSB | schematic with extracted core | CI 12a2ce5 |
+| boundary_dnl_middle | 0.0254 LSB | 0.0254 LSB | 0.0276 LSB | ±0.5 LSB | schematic with extracted core | CI 12a2ce5 |
+| boundary_dnl_top | 0.023 LSB | 0.0235 LSB | 0.0187 LSB | ±0.5 LSB | schematic with extracted core | CI 12a2ce5 |
+| calibration | 77.69 cycles | 77.68 cycles | 77.69 cycles | ≤ 100 cycles | schematic with extracted core | CI 12a2ce5 |
+| settling | 1.754 us, 2 values | 1.833 us, 2 values | 1.748 us, 2 values | ≤ 5 us | schematic with extracted core | CI 12a2ce5 |
+| buffer_phase_margin | 69.89 deg, 3 values | 71.26 deg, 3 values | 67.84 deg, 3 values | ≥ 55 deg | schematic | CI 12a2ce5 |
+| vi_phase_margin | 68.22 deg | 69.51 deg | 66.55 deg | ≥ 55 deg | schematic with extracted core | CI 12a2ce5 |
+| rail_phase_margin | 79.66 deg, 3 values | 80 deg, 3 values | 80.54 deg, 3 values | ≥ 55 deg | schematic | CI 12a2ce5 |
+| startup | 11.07 us | 12.7 us | 8.626 us | ≤ 50 us | schematic with extracted core | CI 12a2ce5 |
+| supply_current | 39.02 uA | – | – | ≤ 80 uA | schematic with extracted core | CI 12a2ce5 |
+| inl | 0.2677 LSB, 30 values | 0.2717 LSB, 30 values | 0.2648 LSB, 30 values | ±1 LSB | model, parameters from the extracted core | CI 12a2ce5 |
+| monotonic | 0.8763 LSB, 30 values | 0.876 LSB, 30 values | 0.876 LSB, 30 values | ≥ 0 LSB | model, parameters from the extracted core | CI 12a2ce5 |
+| inl_stretch (stretch) | 0.2677 LSB, 30 values | 0.2717 LSB, 30 values | 0.2648 LSB, 30 values | ±0.5 LSB | model, parameters from the extracted core | CI 12a2ce5 |
+| model_agreement | -0.00035 LSB, 3 values | – | – | ±0.2 LSB | model against VOUT, extracted core | CI 12a2ce5 |
+| logic_bench | 0 | – | – | ≤ 0 | RTL in Icarus | CI 12a2ce5 |
+| logic_checks | 7.422e+04 | – | – | ≥ 32 | RTL in Icarus | CI 12a2ce5 |
+| logic_reset | 0 | – | – | ≤ 0 | RTL in Icarus | CI 12a2ce5 |
+| flow_setup_slack | 499.6 ns, 2 values | – | – | ≥ 0 ns | routed logic | CI 12a2ce5 |
+| flow_hold_slack | 0.1327 ns, 2 values | – | – | ≥ 0 ns | routed logic | CI 12a2ce5 |
+| flow_violations | 0 | – | – | ≤ 0 | routed logic | CI 12a2ce5 |
+| sink_settle | 50.22 us | 55.78 us | 47.81 us | ≤ 74.5 us | schematic with extracted core | CI 12a2ce5 |
+| gate_stress | 3.06 V, 7 values | 3.007 V, 7 values | 3.039 V, 7 values | ≤ 3.3 V | schematic with extracted core | CI 12a2ce5 |
+| seed_boundary_dnl | 0.1352 LSB, 60 values | 0.1353 LSB, 60 values | 0.1315 LSB, 60 values | ±0.5 LSB | schematic with extracted core | CI 12a2ce5 |
+| background_residual | -2.162 nA | -1.911 nA | -2.324 nA | ±10 nA | schematic with extracted core | CI 12a2ce5 |
+| background_settling | 1.799 us | 1.76 us | 1.804 us | ≤ 5 us | schematic with extracted core | CI 12a2ce5 |
+| flow_reset | 0 | – | – | ≤ 0 | routed netlist with the kit cell models in Icarus | CI 12a2ce5 |
+| model_seed_agreement | 0.0003 LSB, 12 values | – | – | ±0.03 LSB | model against VOUT, extracted core | CI 12a2ce5 |
+| model_inl_agreement | 0.00787 LSB, 35 values | – | – | ±0.05 LSB | model against VOUT, extracted core | CI 12a2ce5 |
+| model_boundary_dnl | -0.00409 LSB, 3 values | – | – | ±0.5 LSB | model, parameters from the extracted core | CI 12a2ce5 |
 
-DNL over all codes (model, 30 resistor-mismatch seeds at each corner, no limit of its own), from the model_inl runs of the same CI run: −0.122 to +0.126 LSB at tt, −0.122 to +0.126 LSB at slow_cold and −0.125 to +0.124 LSB at fast_hot.
+DNL over all codes (model, 30 resistor-mismatch seeds at each corner, no limit of its own), from the model_inl runs of the same CI run: −0.124 to +0.132 LSB at tt, −0.124 to +0.134 LSB at slow_cold and −0.124 to +0.131 LSB at fast_hot.
 
 The rows of the same run that hold at one corner with a condition of their own are the start-up order case and the crossings of supply and temperature.
 
 | Row | Condition | tt | slow_cold | fast_hot | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| late_reference_residual | reference_delay = 40u | -2.079 nA, 3 values | – | – | ±10 nA | schematic with extracted core | CI 1880d9e |
-| residual_hot_low_supply | vdd = 2.7 | – | – | -2.441 nA, 3 values | ±10 nA | schematic with extracted core | CI 1880d9e |
-| residual_cold_high_supply | vdd = 3.6 | – | -1.871 nA, 3 values | – | ±10 nA | schematic with extracted core | CI 1880d9e |
-| vi_phase_margin_hot_low_supply | vdd = 2.7 | – | – | 66.6 deg | ≥ 55 deg | schematic with extracted core | CI 1880d9e |
-| vi_phase_margin_cold_high_supply | vdd = 3.6 | – | 69.49 deg | – | ≥ 55 deg | schematic with extracted core | CI 1880d9e |
-| buffer_phase_margin_hot_low_supply | vdd = 2.7 | – | – | 70.39 deg, 3 values | ≥ 55 deg | schematic | CI 1880d9e |
-| buffer_phase_margin_cold_high_supply | vdd = 3.6 | – | 75.29 deg, 3 values | – | ≥ 55 deg | schematic | CI 1880d9e |
-| startup_hot_low_supply | vdd = 2.7 | – | – | 10.3 us | ≤ 50 us | schematic with extracted core | CI 1880d9e |
-| startup_cold_high_supply | vdd = 3.6 | – | 11.98 us | – | ≤ 50 us | schematic with extracted core | CI 1880d9e |
+| gate_stress_reference_first | reference_lead = 5u | 3.06 V, 7 values | – | – | ≤ 3.3 V | schematic with extracted core | CI 12a2ce5 |
+| startup_reference_first | reference_lead = 5u | 11.92 us | – | – | ≤ 50 us | schematic with extracted core | CI 12a2ce5 |
+| sink_settle_reference_first | reference_lead = 5u | 50.51 us | – | – | ≤ 74.5 us | schematic with extracted core | CI 12a2ce5 |
+| late_reference_residual | reference_delay = 40u | 1.871 nA, 3 values | -1.872 nA, 3 values | – | ±10 nA | schematic with extracted core | CI 12a2ce5 |
+| residual_hot_low_supply | vdd = 2.7 | – | – | -2.442 nA, 3 values | ±10 nA | schematic with extracted core | CI 12a2ce5 |
+| residual_cold_high_supply | vdd = 3.6 | – | -1.874 nA, 3 values | – | ±10 nA | schematic with extracted core | CI 12a2ce5 |
+| vi_phase_margin_hot_low_supply | vdd = 2.7 | – | – | 66.6 deg | ≥ 55 deg | schematic with extracted core | CI 12a2ce5 |
+| vi_phase_margin_cold_high_supply | vdd = 3.6 | – | 69.49 deg | – | ≥ 55 deg | schematic with extracted core | CI 12a2ce5 |
+| buffer_phase_margin_hot_low_supply | vdd = 2.7 | – | – | 67.66 deg, 3 values | ≥ 55 deg | schematic | CI 12a2ce5 |
+| buffer_phase_margin_cold_high_supply | vdd = 3.6 | – | 71.51 deg, 3 values | – | ≥ 55 deg | schematic | CI 12a2ce5 |
+| startup_hot_low_supply | vdd = 2.7 | – | – | 10.46 us | ≤ 50 us | schematic with extracted core | CI 12a2ce5 |
+| startup_cold_high_supply | vdd = 3.6 | – | 12.15 us | – | ≤ 50 us | schematic with extracted core | CI 12a2ce5 |
 
 The drawn core's own configuration, in the same CI run, simulates the extracted core with the coarse string after a DC trim search.
 
 | Row | tt | slow_cold | fast_hot | Limit | Netlist | Run |
 |---|---|---|---|---|---|---|
-| core_boundary_dnl | -0.003665 LSB, 3 values | -0.003486 LSB, 3 values | -0.00444 LSB, 3 values | ±0.5 LSB | extracted | CI 1880d9e |
+| core_boundary_dnl | -0.003665 LSB, 3 values | -0.003486 LSB, 3 values | -0.00444 LSB, 3 values | ±0.5 LSB | extracted | CI 12a2ce5 |
 
 The stretch rows are listed with their own limits, and they gate nothing. The supply current is the VDD current at mid-scale with the load and excludes the reference pins. The coarse string draws about 15.6 uA from VREFP into VREFN (1 V across 64 kohm, calculated, not simulated), and the replica sinks the 0.5 uA interpolator current into VREFN.
 
 ![INL and DNL over all codes](linearity.png)
 
-INL and DNL over all codes, model with the 30 resistor-mismatch seeds at tt of the CI run of commit 1880d9e: the worst INL is +0.27 LSB and the smallest step 0.88 LSB. `make linearity MODEL_RUN=<that run's spec/model_inl>` gathers the seeds' sweeps with `scripts/gather_sweeps.py`, and `scripts/plot_linearity.py SWEEP.csv doc/linearity.png --title "..."` draws the plot from a CSV with a column of codes 0 to 1023 and one column of output voltage per seed, and prints the worst INL, the worst DNL and the smallest step of each seed.
+INL and DNL over all codes, model with the 30 resistor-mismatch seeds at tt of the CI run of commit 12a2ce5. The worst INL is +0.27 LSB and the smallest step 0.88 LSB. `make linearity MODEL_RUN=<that run's spec/model_inl>` gathers the seeds' sweeps with `scripts/gather_sweeps.py`, and `scripts/plot_linearity.py SWEEP.csv doc/linearity.png --title "..."` draws the plot from a CSV with a column of codes 0 to 1023 and one column of output voltage per seed, and prints the worst INL, the worst DNL and the smallest step of each seed.
 
 ## Output noise
 
@@ -232,10 +241,11 @@ The picture is made by `make picture`, and one drawn from the GDS above is ident
 
 | Figure | Run | Netlist | Script |
 |---|---|---|---|
-| Electrical characteristics | CI run of commit 1880d9e, 2026-12-26 | schematic, schematic with extracted core, or extracted, by row | `scripts/datasheet_table.py` |
-| Full-scale step plot | dac bench at tt in the CI run of commit 1880d9e, 2026-12-26 | schematic with extracted core | `scripts/plot_step.py` |
+| Electrical characteristics | CI run of commit 12a2ce5, 2026-12-26 | schematic, schematic with extracted core, or extracted, by row | `scripts/datasheet_table.py` |
+| Full-scale step plot | dac bench at tt in the CI run of commit 12a2ce5, 2026-12-26 | schematic with extracted core | `scripts/plot_step.py` |
 | Calibration plot | the same dac run | schematic with extracted core | `scripts/plot_calibration.py` |
-| INL and DNL plot | model_inl at tt in the CI run of commit 1880d9e, 2026-12-26 | model, parameters from the extracted core | `scripts/gather_sweeps.py`, `scripts/plot_linearity.py` |
+| Background search plot | background bench at tt in the CI run of commit 12a2ce5, 2026-12-26 | schematic with extracted core | `scripts/plot_background.py` |
+| INL and DNL plot | model_inl at tt in the CI run of commit 12a2ce5, 2026-12-26 | model, parameters from the extracted core | `scripts/gather_sweeps.py`, `scripts/plot_linearity.py` |
 | Output noise | noise bench at tt, 2026-12-25, `build/noise` | schematic | `benches/noise.sp` |
 | Area of the drawn core | `make layout`, 2026-12-25 | GDS | `scripts/area_estimate.py` |
 | Area of the other blocks | estimate from the schematics | schematic | `scripts/area_estimate.py` |
