@@ -20,6 +20,7 @@ The analog core uses sg13_hv devices on VDD (2.7 to 3.6 V), and the control logi
    interp taps t0..t31 ── fine_mux (level_shifter + tgate) ── buffer ── VOUT
  VREFN ──┘
  switch_rail: VSW = min(VDD, 2.86 V)     bias: IBIAS (1 uA) into every block
+ sink_start: charges the nmirror gate from VSW until the sink carries half its current
 ```
 
 ## Results
@@ -185,7 +186,7 @@ The mode repairs a start-up calibration that ran before the references or the bi
 | model/ | tintap.va, the Verilog-A model, compiled by OpenVAF |
 | flow/ | The stock ORFS flow settings, constraints and script for the control logic |
 | benches/ | ngspice benches, one for each figure, the model's deck templates and the SystemVerilog logic bench and reset test |
-| measure/ | Python measurement of the whole-circuit bench |
+| measure/ | Python measurement of the whole-circuit dac and background benches |
 | scripts/ | Netlist generator, the model's command bench, the logic and flow scripts, tables and plots |
 | signoff/ | Sign-off configurations (tintap.toml for the whole circuit, tintap_core.toml for the drawn core), the copies of the locked limits and the pending list |
 | extra/ | A configuration for runs kept out of CI: the crossings of the ranges and the mismatch finds |

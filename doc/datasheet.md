@@ -20,6 +20,7 @@ The analog core runs from VDD (2.7 to 3.6 V) with sg13_hv devices, and the contr
    interp taps t0..t31 ── fine_mux (level_shifter + tgate) ── buffer ── VOUT
  VREFN ──┘
  switch_rail: VSW = min(VDD, 2.86 V)     bias: IBIAS (1 uA) into every block
+ sink_start: charges the nmirror gate from VSW until the sink carries half its current
 ```
 
 ## Ports
