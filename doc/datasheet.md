@@ -206,7 +206,7 @@ These figures come from the noise bench at tt on 2026-12-25 (`make noise`, which
 
 ## Area
 
-The drawn core's area is the bounding box of each drawn cell in the GDS that `make layout` writes (`build/layout/*.gds` of 2026-12-25, from the layout script unchanged since commit e246aa1). `scripts/area_estimate.py` reads the boxes with KLayout and prints the tables below.
+The drawn core's area is the bounding box of each drawn cell in the GDS that `make layout` writes (`build/layout/*.gds` of 2026-12-26, from the layout script unchanged since commit e246aa1). `scripts/area_estimate.py` reads the boxes with KLayout and prints the tables below, which it typed out on 2026-12-26 at commit 12a2ce5, with the sink start-up block.
 
 | Cell | Size | Area | Device footprint | Ratio |
 |---|---|---|---|---|
@@ -226,13 +226,14 @@ The other blocks are not drawn, so their area is an estimate. The script sums a 
 | coarse_string | 1 | 11,750 um² | 21,959 um² |
 | coarse_mux | 1 | 3,295 um² | 6,157 um² |
 | vi_amp | 1 | 27,589 um² | 51,558 um² |
+| sink_start | 1 | 201 um² | 376 um² |
 | cal_switch | 1 | 1,261 um² | 2,356 um² |
 | comparator | 1 | 20,378 um² | 38,081 um² |
 | fine_mux | 1 | 3,295 um² | 6,157 um² |
 | buffer | 1 | 2,534 um² | 4,736 um² |
-| undrawn blocks | | | 178,850 um² |
+| undrawn blocks | | | 179,225 um² |
 
-The drawn cells' own ratios run from 0.87 for the resistor arrays to 3.81 for the trimmed sink, so the undrawn blocks take between about 83,000 and 364,000 um², and 179,000 um² is the central estimate. The control logic is not in these tables. The routed logic holds 6,984 um² of standard cells at 37% utilisation, about 19,000 um² of core area, from the flow's final report in the same CI run. Routing between the blocks is not included either, so the analog macro is about 0.36 mm² before the logic and the top-level routing.
+The drawn cells' own ratios run from 0.87 for the resistor arrays to 3.81 for the trimmed sink, so the undrawn blocks take between about 83,000 and 365,000 um², and 179,000 um² is the central estimate. The control logic is not in these tables. The routed logic holds 6,984 um² of standard cells at 37% utilisation, about 19,000 um² of core area, from the flow's final report in the same CI run. Routing between the blocks is not included either, so the analog macro is about 0.36 mm² before the logic and the top-level routing.
 
 ![Drawn core: replica with the interpolator on top, pmirror, nmirror](core_layout.png)
 
@@ -248,6 +249,6 @@ The picture is made by `make picture`, and one drawn from the GDS above is ident
 | Background search plot | background bench at tt in the CI run of commit 12a2ce5, 2026-12-26 | schematic with extracted core | `scripts/plot_background.py` |
 | INL and DNL plot | model_inl at tt in the CI run of commit 12a2ce5, 2026-12-26 | model, parameters from the extracted core | `scripts/gather_sweeps.py`, `scripts/plot_linearity.py` |
 | Output noise | noise bench at tt, 2026-12-25, `build/noise` | schematic | `benches/noise.sp` |
-| Area of the drawn core | `make layout`, 2026-12-25 | GDS | `scripts/area_estimate.py` |
+| Area of the drawn core | `make layout`, 2026-12-26 | GDS | `scripts/area_estimate.py` |
 | Area of the other blocks | estimate from the schematics | schematic | `scripts/area_estimate.py` |
 | Layout picture | `make picture`, 2026-12-25 | GDS | `scripts/plot_layout.py` |
