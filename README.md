@@ -207,7 +207,7 @@ Two commands do everything on a fresh machine, including the Python set-up:
 | `make rules` | Measures LU.b and the wide-metal spacing rules on the drawn cells |
 | `make picture` | Writes `doc/core_layout.png` from the drawn cells |
 | `make test` | Runs the unit tests with pytest, draws the core, measures its kit rules, then runs `signoff run` on every configuration in `signoff/` |
-| `make crossings` | Runs each block's shortest bench at the six crossings of the ranges, with the supply rows at each (156 runs, about 90 core-minutes, outside CI) |
+| `make crossings` | Runs each block's shortest bench at the six crossings of the ranges, with the supply and reference-order rows at each (outside CI; 156 runs and about 90 core-minutes before the reference-order rows were added) |
 | `make finds` | Runs the comparator and V-to-I offset benches over mismatch seeds (outside CI) |
 | `make model` | Compiles `model/tintap.va` into `build/model/tintap.osdi` |
 | `make seeds` | Runs the residual bench over 200 mismatch seeds at tt and the model over 300 seeds at each corner (outside CI) |
