@@ -202,7 +202,7 @@ Two commands do everything on a fresh machine, including the Python set-up:
 | Command | What it does |
 |---|---|
 | `make dac` | Draws the core, then runs the whole circuit with the logic at the typical corner and writes `doc/transfer.png`, `doc/full_scale_step.png` and `doc/calibration.png`. On a fresh clone with an empty HOME it took 5 min 35 s with the Python set-up (8 cores, commit de558a2) |
-| `make background` | Draws the core, then runs the background recalibration bench at the typical corner and writes `doc/background.png` |
+| `make background` | Draws the core, then runs the background recalibration bench at the typical corner and writes `doc/background.png`. On a fresh clone with an empty HOME it took 6 min 12 s with the Python set-up (8 cores shared with other runs, commit 50b0e70) |
 | `make layout` | Draws the core with Magic into `build/layout/`, one GDS for each drawn cell |
 | `make rules` | Measures LU.b and the wide-metal spacing rules on the drawn cells |
 | `make picture` | Writes `doc/core_layout.png` from the drawn cells |
