@@ -380,7 +380,9 @@ slow_cold, fast_hot) before the fix to +0.15, +0.15 and +0.11 nA after it, and t
 values, inside the ±4 nA stretch. The tap 0 mean at fast_hot is +0.79 nA,
 0.68 nA above tap 16, as in the nominal fast_hot run. That is the sink's
 output-voltage dependence at the 0.3 V tap, which the error budget carries
-as its own 2 nA term, and not a start-up bias. late_reference_residual read
+as its own 2 nA term, and not a start-up bias. The 200-seed residual run of `make seeds` at tt
+(section Longer sweeps) read -2.18 to 2.32 nA, with none of its 600 values
+outside the ±4 nA stretch, against 30 before the block. late_reference_residual read
 1.87 nA at tt and -1.87 nA at slow_cold. model_agreement, model_seed_agreement
 and model_inl_agreement read -0.00035, within 0.0003 and within 0.0079 LSB
 at VOUT. buffer_phase_margin fell from 70.9 to 67.8 degrees with the
@@ -552,11 +554,14 @@ Longer sweeps
 -------------
 
 `make seeds` runs the residual bench over 200 mismatch seeds at tt and the
-model over 300 seeds at each corner, outside CI. Both ran on 2026-12-25
-with the benches of commit 2f39386 (the residual deck unchanged since
-e246aa1), as `signoff sim signoff/tintap.toml residual --corner tt --samples
-200 -j 3` and `signoff sim signoff/tintap.toml model_inl --corner
-tt,slow_cold,fast_hot --samples 300 -j 5`.
+model over 300 seeds at each corner, outside CI. The residual part ran
+again on 2026-12-26 with the sink start-up block, on the circuits, logic
+and residual deck of commit a2b3fee (`signoff sim signoff/tintap.toml
+residual --corner tt --samples 200 -j 6 --out build/seeds/residual`),
+sharing the machine with the CI run of commit 12a2ce5. The model part was
+not run again after model_inl began to take the buffer offset from the
+buffer deck's DC sweep, so its row below is from 2026-12-25 (commit
+2f39386).
 
 .. list-table::
    :header-rows: 1
@@ -564,13 +569,21 @@ tt,slow_cold,fast_hot --samples 300 -j 5`.
    * - Run
      - Runs
      - Result
-   * - residual, 200 seeds at tt
+   * - residual, 200 seeds at tt, with the sink start-up block
+     - 203, all converged
+     - residual -2.18 to 2.32 nA at taps 0, 16 and 31, with none of the
+       600 values outside the ±4 nA stretch; mean -0.05, -0.23 and -0.21
+       nA at taps 0, 16 and 31; trim codes 15 (100 seeds), 16 (96) and 17
+       (4); seed_boundary_dnl -0.137 to 0.169 LSB; late reference and
+       supply rows -2.08 to 1.87 nA
+   * - residual, 200 seeds at tt, before the block (2026-12-25, commit
+       2f39386, the deck unchanged since e246aa1)
      - 203, all converged, 400 core-minutes by ngspice's own analysis time
      - residual -4.89 to 4.18 nA at taps 0, 16 and 31 (within ±10 nA;
        30 of 600 values outside the ±4 nA stretch), seed_boundary_dnl
        -0.149 to 0.169 LSB, late reference and supply rows -3.16 to
        0.31 nA
-   * - model_inl, 300 seeds at each corner
+   * - model_inl, 300 seeds at each corner (2026-12-25, commit 2f39386)
      - 900, all ran
      - INL -0.322 to 0.315 LSB (within ±1 LSB and the ±0.5 LSB stretch),
        smallest step 0.809 LSB
