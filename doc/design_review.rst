@@ -655,7 +655,12 @@ minutes, more than the CPU that `.ci/run` measured.
      - 1.0
      - 24 s
 
-The five fault reruns took 67 s of the faults checks' time. The earlier CI
+The five fault reruns took 67 s of the faults checks' time. A second
+clean-clone CI run, of commit 79ccc3f (a measurement loader, the Makefile's
+background target and documents changed since 12a2ce5), ran on a machine
+of its own and printed SIGNOFF PASS on both configurations, 154 unit tests
+passed, a wall time of 29 minutes and 188 core-minutes, against the aims
+of 30 minutes and 200 core-minutes. The earlier CI
 run of commit 1880d9e, before these changes, printed 24 minutes and 162
 core-minutes on a machine of its own. The table of the run of commit
 e528a13 (26 minutes, 166 core-minutes) was not kept here.

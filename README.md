@@ -25,7 +25,7 @@ The analog core uses sg13_hv devices on VDD (2.7 to 3.6 V), and the control logi
 
 ## Results
 
-The figures below come from the CI run of commit 12a2ce5 on 2026-12-26 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), which ran `signoff run` on both configurations and ended in SIGNOFF PASS for the whole circuit and for the drawn core, with the five planted faults caught. It took 33 minutes and 182 core-minutes, while the 200-seed residual run of `make seeds` shared the machine at a lower priority. The interpolator, the replica and both mirrors are simulated as extracted from their layout (capacitance only) wherever a bench uses them, and every other block as its schematic with estimated wire loads. The Netlist column says which. Each row gives the worst value over its runs, with the range and the number of values beside it. The table is typed out by `scripts/results_table.py` from the run's `spec/values.csv`, which keeps one copy of a value that a run prints twice.
+The figures below come from the CI run of commit 12a2ce5 on 2026-12-26 (`bash .ci/run` on a clean clone with an empty HOME, 8 cores), which ran `signoff run` on both configurations and ended in SIGNOFF PASS for the whole circuit and for the drawn core, with the five planted faults caught. It took 33 minutes and 182 core-minutes, while the 200-seed residual run of `make seeds` shared the machine at a lower priority. A second clean-clone CI run, of commit 79ccc3f on a machine of its own, gave the same verdicts in 29 minutes and 188 core-minutes. The interpolator, the replica and both mirrors are simulated as extracted from their layout (capacitance only) wherever a bench uses them, and every other block as its schematic with estimated wire loads. The Netlist column says which. Each row gives the worst value over its runs, with the range and the number of values beside it. The table is typed out by `scripts/results_table.py` from the run's `spec/values.csv`, which keeps one copy of a value that a run prints twice.
 
 The residual rows and seed_boundary_dnl come from the residual bench, one mismatch seed a run: the whole circuit with the logic in Icarus, from a supply ramp through the complete calibration to the residual at coarse taps 0, 16 and 31, each read 9.75 us after its select changes, with the boundary steps formed from each seed's coarse taps and interpolator span. It powers up at reltol 1e-4 and trtol 1 and resumes at reltol 1e-3 and trtol 3 after 20 us, floors the charge tolerance at 1 pC outside power-up and the comparator decisions, and its clock is a sine, which the design review explains. The sink start-up block settles the sink before the first decision, so the calibration is centred. The mean residual over the 20 seeds at tap 16 is +0.15 nA at tt, +0.15 nA at slow_cold and +0.11 nA at fast_hot, against −1.33, −1.78 and −0.31 nA before the block. The background rows come from the background bench (section Background recalibration of the datasheet). The stretch rows are printed and gate nothing.
 
