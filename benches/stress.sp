@@ -128,6 +128,8 @@ foreach case 1 2 3
     let stop = 21e-6 + lead
     tran 2n $&stop
     rusage time
+    * Set stop again, since a vector made with let before tran stays in the
+    * previous plot and is not seen from the new one
     let stop = 21e-6 + lead
 
     * report the rail
