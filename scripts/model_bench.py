@@ -39,7 +39,7 @@ INL_CODES = (31, 32, 255, 480, 511, 512, 767, 991, 992)
 LEG_STEPS = 16
 TAP_STEPS = 8
 NEAR_STEPS = 2
-# The second state of vi_amp leaves X about 0.5 V below VREFP
+# An operating point short of the working one leaves X about 0.5 V below VREFP
 X_TOLERANCE = 0.02
 # IB at one coarse tap read twice, about 1 uV apart at reltol 1e-6
 REPEAT_TOLERANCE = 1e-5
@@ -341,7 +341,7 @@ def run_core(folder, settings, mode):
     for code, point in sorted(final.items()):
         offset = columns["v(x)"][point] - columns["v(vrefp)"][point]
         if abs(offset) > X_TOLERANCE:
-            raise BenchError(f"X sits {offset * 1e3:.1f} mV from VREFP at code {code}: vi_amp is in its second state")
+            raise BenchError(f"X sits {offset * 1e3:.1f} mV from VREFP at code {code}: the operating point is not the working one")
         if output:
             tap = columns["v(ib)"][point] if code % UNITS == 0 else columns["v(t31)"][point]
             report(f"core deck: code {code}, buffer input {columns['v(buffer_in)'][point]:.6f} V "
