@@ -349,9 +349,9 @@ section on CPU time.
        drain.
      - An integration hazard that no bench showed, and a rating broken
        when VDD comes up before VDD_LOGIC.
-     - The README and the datasheet state the supported order: VDD_LOGIC
-       present before VDD passes 3.3 V, the references and IBIAS before
-       or after VDD, and RESET_N released 50 us after the last input.
+     - The README and the datasheet state the supported order: VDD_LOGIC,
+       the references and IBIAS present before VDD passes 3.3 V, and
+       RESET_N released 50 us after the last input.
      - gate_stress_reference_first, startup_reference_first and
        sink_settle_reference_first at tt, with VREFP, VREFN, IBIAS and
        VDD_LOGIC present 5 us before the VDD ramp.
@@ -372,6 +372,12 @@ section on CPU time.
        first.
      - `make dac` on a fresh clone with an empty HOME, recorded in the
        README.
+   * - U9
+     - With VREFP absent at 3.6 V, the switch rail's pass gate sits at VDD;
+       xstart and xcatch see 3.60 V and 3.44 V at fast_hot.
+     - An allowed order broke a rating.
+     - References before VDD passes 3.3 V.
+     - Documents only.
 
 In the CI run of commit 12a2ce5, sink_settle read 50.2 us at tt, 55.8 us
 at slow_cold and 47.8 us at fast_hot, against 74.5 us. The mean residual

@@ -2,7 +2,7 @@
 
 Tintap is a 10-bit dual resistor-string DAC in IHP SG13G2 for the bias and stimulus-amplitude rails of a wearable biopotential chip. A 32-tap coarse string of 2 kohm rppd units sets the five MSBs. A 32-unit interpolating string spans one coarse step and sets the five LSBs. Matched current sources bias the interpolator: a cascoded PMOS mirror sources 0.5 uA into its top and a trimmed, cascoded NMOS mirror sinks it at its bottom, so the selected coarse tap carries only their difference. A V-to-I converter forces VREFP − VREFN across a 2 Mohm replica of the interpolator units, so the interpolator span tracks one coarse step over process and temperature. At start-up a calibration senses the residual current across a 1 Mohm resistor with an auto-zeroed latched comparator, and a 5-bit successive-approximation search in the control logic trims the sink. A two-stage Miller buffer drives VOUT.
 
-The analog core uses sg13_hv devices on VDD (2.7 to 3.6 V), and the control logic uses sg13g2_stdcell on VDD_LOGIC (1.2 V). Every device whose gate swings rail to rail runs from a switch rail VSW = min(VDD, 2.2 × VREFP), which is 2.86 V with the nominal reference and keeps every gate at least 0.15 V within the 3.3 V rating of the HV devices.
+The analog core uses sg13_hv devices on VDD (2.7 to 3.6 V), and the control logic uses sg13g2_stdcell on VDD_LOGIC (1.2 V). Every device whose gate swings rail to rail runs from a switch rail VSW = min(VDD, 2.2 × VREFP), which is 2.86 V with the nominal reference and keeps every gate at least 0.15 V within the 3.3 V rating of the HV devices once VREFP is present.
 
 ## Block diagram
 
@@ -156,7 +156,7 @@ CAL_DONE rises 76 cycles after reset release. The 1/8-unit centring leg then swi
 
 ### Power-up order
 
-Bring VDD_LOGIC up before VDD passes 3.3 V, that is before VDD or together with it. Each comparator tail keeper has its gate on VDD_LOGIC and its drain on VDD, so with VDD_LOGIC absent it sees all of VDD from gate to drain, over the 3.3 V rating at 3.6 V. VREFP, VREFN and IBIAS may come before or after VDD. With VREFP first, the coarse switches' wells are forward-biased into VSW until VDD rises, which the reference-first rows show to be harmless. Hold RESET_N low until 50 us after the last of these inputs is within range. The sink start-up block needs no signal from you, and it is off once the sink carries half of its current.
+Bring VDD_LOGIC up before VDD passes 3.3 V, that is before VDD or together with it. Each comparator tail keeper has its gate on VDD_LOGIC and its drain on VDD, so with VDD_LOGIC absent it sees all of VDD from gate to drain, over the 3.3 V rating at 3.6 V. Bring VREFP, VREFN and IBIAS up before VDD passes 3.3 V, that is before VDD or together with it. While VREFP is absent the switch rail's pass gate sits at VDD, so its start-up and catch devices see up to all of VDD, which is over the 3.3 V rating above 3.3 V. With VREFP first, the coarse switches' wells are forward-biased into VSW until VDD rises, which the reference-first rows show to be harmless. Hold RESET_N low until 50 us after the last of these inputs is within range. The sink start-up block needs no signal from you, and it is off once the sink carries half of its current.
 
 ### Background recalibration
 
