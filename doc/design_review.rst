@@ -373,11 +373,11 @@ section on CPU time.
      - `make dac` on a fresh clone with an empty HOME, recorded in the
        README.
    * - U9
-     - With VREFP absent at 3.6 V, the switch rail's pass gate sits at VDD;
-       xstart and xcatch see 3.60 V and 3.44 V at fast_hot.
+     - With VREFP absent, the switch rail's pass gate sits at VDD, so
+       xstart and xcatch see up to all of VDD.
      - An allowed order broke a rating.
      - References before VDD passes 3.3 V.
-     - Documents only.
+     - None; no bench reads these gates with VREFP late.
 
 In the CI run of commit 12a2ce5, sink_settle read 50.2 us at tt, 55.8 us
 at slow_cold and 47.8 us at fast_hot, against 74.5 us. The mean residual

@@ -156,7 +156,7 @@ CAL_DONE rises 76 cycles after reset release. The 1/8-unit centring leg then swi
 
 ### Power-up order
 
-Bring VDD_LOGIC up before VDD passes 3.3 V, that is before VDD or together with it. Each comparator tail keeper has its gate on VDD_LOGIC and its drain on VDD, so with VDD_LOGIC absent it sees all of VDD from gate to drain, over the 3.3 V rating at 3.6 V. Bring VREFP, VREFN and IBIAS up before VDD passes 3.3 V, that is before VDD or together with it. While VREFP is absent the switch rail's pass gate sits at VDD, so its start-up and catch devices see up to all of VDD, which is over the 3.3 V rating above 3.3 V. With VREFP first, the coarse switches' wells are forward-biased into VSW until VDD rises, which the reference-first rows show to be harmless. Hold RESET_N low until 50 us after the last of these inputs is within range. The sink start-up block needs no signal from you, and it is off once the sink carries half of its current.
+Bring VDD_LOGIC, VREFP, VREFN and IBIAS up before VDD passes 3.3 V, that is before VDD or together with it. Each comparator tail keeper has its gate on VDD_LOGIC and its drain on VDD, so with VDD_LOGIC absent it sees all of VDD from gate to drain. While VREFP is absent the switch rail's pass gate sits at VDD, so its start-up and catch devices see up to all of VDD. Either is over the 3.3 V rating once VDD passes 3.3 V. With VREFP first, the coarse switches' wells are forward-biased into VSW until VDD rises, which the reference-first rows show to be harmless. Hold RESET_N low until 50 us after the last of these inputs is within range. The sink start-up block needs no signal from you, and it is off once the sink carries half of its current.
 
 ### Background recalibration
 

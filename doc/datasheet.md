@@ -56,7 +56,7 @@ The plot shows the rising and the falling full-scale step into 10 pF and 100 koh
 
 Release RESET_N at least 50 us after VDD, VDD_LOGIC, VREFP, VREFN and IBIAS are all within range. The bias, the switch rail and the V-to-I converter settle within about 13 us after the end of a 10 us VDD ramp (startup row below). The sink's mirror gate carries about 30 pF, so a start-up block charges it from the switch rail while the sink carries less than half of its current, and the net current into the coarse tap is within 0.5 nA of its final value well before the first sense phase (sink_settle row below). The calibration is only as good as the currents it compares.
 
-Bring VDD_LOGIC up before VDD passes 3.3 V, that is before VDD or together with it, because each comparator tail keeper has its gate on VDD_LOGIC and its drain on VDD and would otherwise see all of VDD. Bring VREFP, VREFN and IBIAS up before VDD passes 3.3 V, that is before VDD or together with it. While VREFP is absent the switch rail's pass gate sits at VDD, so its start-up and catch devices see up to all of VDD, which is over the 3.3 V rating above 3.3 V. With VREFP first, the coarse switches' wells are forward-biased into the switch rail until VDD rises, and the reference-first rows below show that no gate goes over its rating and that the start-up completes.
+Bring VDD_LOGIC, VREFP, VREFN and IBIAS up before VDD passes 3.3 V, that is before VDD or together with it. Each comparator tail keeper has its gate on VDD_LOGIC and its drain on VDD and would otherwise see all of VDD. While VREFP is absent the switch rail's pass gate sits at VDD, so its start-up and catch devices see up to all of VDD. Either is over the 3.3 V rating once VDD passes 3.3 V. With VREFP first, the coarse switches' wells are forward-biased into the switch rail until VDD rises, and the reference-first rows below show that no gate goes over its rating and that the start-up completes.
 
 RESET_N low sets the trim code to 16, closes the run switch, selects coarse tap 16 and interpolator tap 0, and holds CAL_DONE low. The assertion is asynchronous. The release passes through a two-stage synchroniser, after which the sequencer waits 14 cycles with the comparator biased and then runs five successive-approximation steps of 12 cycles each, from trim bit 4 down to bit 0.
 
